@@ -1,0 +1,33 @@
+import importlib.util
+from pathlib import Path
+
+from agcell7.magic import LayoutError
+
+PREFIX = "agcell7__"
+ROW_CELLS = ["inv_1", "and2_1", "buf_2"]
+PHYSICAL_CELLS = ["tap_1", "fill_1", "fill_2", "fill_4", "fill_8"]
+CELLS = [PREFIX + name for name in ROW_CELLS + PHYSICAL_CELLS]
+
+
+def description_path(root, cell):
+    return Path(root) / "layout" / f"{cell}.py"
+
+
+def load(root, cell):
+    """Build a cell from its layout description; a missing or broken one raises."""
+    path = description_path(root, cell)
+    if not path.exists():
+        raise LayoutError(f"{cell}: no layout description at {path}")
+    spec = importlib.util.spec_from_file_location(f"agcell7_layout_{cell}", path)
+    module = importlib.util.module_from_spec(spec)
+    try:
+        spec.loader.exec_module(module)
+    except SyntaxError as error:
+        raise LayoutError(f"{cell}: {path} does not parse: {error}") from error
+    build = getattr(module, "build", None)
+    if build is None:
+        raise LayoutError(f"{cell}: {path} has no build()")
+    layout = build()
+    if getattr(layout, "name", None) != cell:
+        raise LayoutError(f"{cell}: {path} builds {getattr(layout, 'name', None)!r}, not {cell}")
+    return layout

@@ -1,0 +1,5 @@
+from agcell7.layout import Cell
+
+
+def build():
+    return Cell("agcell7__fill_2", sites=2)
