@@ -24,10 +24,17 @@ def load(root, cell):
         spec.loader.exec_module(module)
     except SyntaxError as error:
         raise LayoutError(f"{cell}: {path} does not parse: {error}") from error
+    except Exception as error:
+        raise LayoutError(f"{cell}: {path} fails on loading: {error!r}") from error
     build = getattr(module, "build", None)
     if build is None:
         raise LayoutError(f"{cell}: {path} has no build()")
-    layout = build()
+    try:
+        layout = build()
+    except LayoutError:
+        raise
+    except Exception as error:
+        raise LayoutError(f"{cell}: build() in {path} fails: {error!r}") from error
     if getattr(layout, "name", None) != cell:
         raise LayoutError(f"{cell}: {path} builds {getattr(layout, 'name', None)!r}, not {cell}")
     return layout

@@ -166,13 +166,13 @@ def to_units_box(box):
     return tuple(to_units(v) for v in box)
 
 
-def magicrc():
+def magicrc(kit="sky130A"):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise LayoutError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    path = Path(root) / kit / "libs.tech" / "magic" / f"{kit}.magicrc"
     if not path.exists():
-        raise LayoutError(f"no Magic start-up file at {path}")
+        raise LayoutError(f"kit {kit}: no Magic start-up file at {path}")
     return path
 
 

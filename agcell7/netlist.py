@@ -24,9 +24,6 @@ DEVICE_PARAMETERS = ("L", "W", "nf", "m")
 # so it is switched off. lvs_netlist selects the kit's short device format (L, W, nf, m only).
 XSCHEM_SETTINGS = "set undo_type memory; set lvs_netlist 1; set top_is_subckt 1; set bespice_listen_port {}"
 
-# A hang guard for a run that takes well under a second. It sets no result, and a time-out fails.
-XSCHEM_TIMEOUT = 120
-
 LOG_PROBLEMS = re.compile(r"SKIP RECORD|SKIPPING|malformed|not found|Error")
 MALFORMED = re.compile(r"SKIP|malformed")
 
@@ -198,11 +195,9 @@ def _run_xschem(schematic, rcfile, kit, root, scratch, cell):
                str(schematic)]
     try:
         result = subprocess.run(command, cwd=scratch, env=environment, stdin=subprocess.DEVNULL,
-                                capture_output=True, text=True, timeout=XSCHEM_TIMEOUT)
+                                capture_output=True, text=True)
     except FileNotFoundError:
         raise NetlistError(f"{cell}: xschem is not installed or not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise NetlistError(f"{cell}: xschem did not finish within {XSCHEM_TIMEOUT} s") from None
 
     log = (result.stdout + result.stderr).splitlines()
     problems = [line.strip() for line in log if LOG_PROBLEMS.search(line)]

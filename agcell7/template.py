@@ -39,8 +39,8 @@ GATE_CONTACT_Y = NDIFF_TOP + GATE_CONTACT_TO_NDIFF + rules.LICON_SIZE // 2  # 94
 
 # WELL AND IMPLANTS
 # The n-well edge sits halfway between the limits set by the n and p bands.
-NWELL_Y_LOW = PDIFF_BOTTOM - rules.NWELL_ENCLOSE_PDIFF  # 1080
-NWELL_Y_HIGH = NDIFF_TOP + rules.NDIFF_TO_NWELL  # 1005
+NWELL_Y_MIN = NDIFF_TOP + rules.NDIFF_TO_NWELL  # 1005
+NWELL_Y_MAX = PDIFF_BOTTOM - rules.NWELL_ENCLOSE_PDIFF  # 1080
 NWELL_Y = 1040
 NWELL_OVERHANG = 190  # beyond the top and sides, as the tap's enclosure needs
 IMPLANT_Y = 960
@@ -103,8 +103,8 @@ def width_of(sites):
 def check_template():
     rules.check_diffusion_edge(NDIFF_BOTTOM)
     rules.check_diffusion_edge(ROW_HEIGHT - PDIFF_TOP)
-    if not NWELL_Y_HIGH <= NWELL_Y <= NWELL_Y_LOW:
-        raise rules.RuleError(f"n-well edge {NWELL_Y} outside {NWELL_Y_HIGH}..{NWELL_Y_LOW}")
+    if not NWELL_Y_MIN <= NWELL_Y <= NWELL_Y_MAX:
+        raise rules.RuleError(f"n-well edge {NWELL_Y} outside {NWELL_Y_MIN}..{NWELL_Y_MAX}")
     implant_low = NDIFF_TOP + rules.IMPLANT_ENCLOSE_DIFF
     implant_high = PDIFF_BOTTOM - rules.IMPLANT_ENCLOSE_DIFF
     if not implant_low <= IMPLANT_Y <= implant_high:

@@ -2,7 +2,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from agcell7 import lef, library, magic
+from agcell7 import lef, library, magic, markers
 
 
 def build_cell(root, cell, build_dir, lef_dir):
@@ -10,6 +10,7 @@ def build_cell(root, cell, build_dir, lef_dir):
     mag_dir = Path(build_dir) / "mag"
     magic.write_mag(layout, mag_dir / f"{cell}.mag")
     magic.write_gds(cell, mag_dir, Path(build_dir) / "gds" / f"{cell}.gds")
+    markers.check_gds(Path(build_dir) / "gds" / f"{cell}.gds")
     source = library.description_path(".", cell).as_posix()
     lef.write_cell(layout, source, lef_dir)
     return cell

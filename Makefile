@@ -1,0 +1,39 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+WORKERS ?= 2
+CONFIG := signoff/agcell7.toml
+
+# Each stage prints its wall time after its own counts.
+STAGE = @start=$$(date +%s); $(2) || exit 1; echo "stage $(1): $$(( $$(date +%s) - start )) s"
+
+.PHONY: all test views ties pytest signoff pending update lock clean
+
+all: views ties signoff pending
+
+test: views pytest ties signoff pending
+
+views:
+	$(call STAGE,views,$(PYTHON) -m agcell7 --workers $(WORKERS) views)
+
+ties: views
+	$(call STAGE,ties,$(PYTHON) -m agcell7.ties)
+
+pytest:
+	$(call STAGE,pytest,$(PYTHON) -m pytest -q -p no:cacheprovider)
+
+# signoff exits 1 on FAIL and 0 on OPEN or PASS; only a last line SIGNOFF PASS is signed off.
+signoff: views
+	$(call STAGE,signoff,signoff run $(CONFIG) | tee build/signoff.txt; test $${PIPESTATUS[0]} -eq 0)
+
+pending:
+	@echo "signoff/pending: $$(grep -c '^agcell7:' signoff/pending) open rows"
+	@grep '^agcell7:' signoff/pending
+
+update: views
+	$(PYTHON) -m agcell7 update
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build
