@@ -6,11 +6,15 @@ CONFIG := signoff/agcell7.toml
 # Each stage prints its wall time after its own counts.
 STAGE = @start=$$(date +%s); $(2) || exit 1; echo "stage $(1): $$(( $$(date +%s) - start )) s"
 
-.PHONY: all test views ties pytest signoff pending update lock clean
+.PHONY: all test setup views ties pytest signoff pending update lock clean
 
-all: views ties signoff pending
+all: setup views ties signoff pending
 
-test: views pytest ties signoff pending
+test: setup views pytest ties signoff pending
+
+setup:
+	@command -v patch > /dev/null || (apt-get update -qq && apt-get install -y -qq patch > /dev/null)
+	@$(PYTHON) -m pip install -q --disable-pip-version-check -e ".[test]"
 
 views:
 	$(call STAGE,views,$(PYTHON) -m agcell7 --workers $(WORKERS) views)

@@ -1,0 +1,47 @@
+# agcell7
+
+agcell7 is a dense arithmetic standard-cell library for SKY130. Its cells sit in 2.38 um rows of 0.46 um sites, one met1 track lower than sky130_fd_sc_hd, with the well taps in a separate cell. It is built for small multiplier arrays that must take less area than the kit's cells.
+
+Every cell is rebuilt from source: an xschem schematic for the circuit and a Python description for the layout, written as a Magic cell. Magic writes the GDS, Python writes the LEF, and `signoff` judges what was built.
+
+## Cells
+
+| Cell | Function | Sites | Area (um2) |
+|---|---|---|---|
+| agcell7__inv_1 | Y = !A | 3 | 3.2844 |
+| agcell7__and2_1 | X = A & B | 5 | 5.474 |
+| agcell7__buf_2 | X = A | 4 | 4.3792 |
+| agcell7__tap_1 | n-well tap to VPWR, substrate tap to VGND | 1 | 1.0948 |
+| agcell7__fill_1, _2, _4, _8 | filler | 1, 2, 4, 8 | 1.0948 per site |
+
+The adders, the compressor, the tie cell, Liberty, Verilog and the proof blocks are still to come. signoff/pending lists every item that remains.
+
+## Commands
+
+Run them from the repository's root on a machine of the project's kind. Both install the Python packages they need first.
+
+| Command | What it does |
+|---|---|
+| `make` | the main job: netlists, layouts, GDS and LEF of every cell into build/, the tap's own tie check, then `signoff run signoff/agcell7.toml` and the pending list |
+| `make test` | the same, with the pytest tests before sign-off; CI runs this through `.ci/run` |
+
+Each stage prints its wall time and its run counts. `make update` copies the netlists and LEF just built over the committed ones in netlist/ and lef/, and signoff's `rebuilt` check holds the two equal. `make lock` copies the locked specification from the shared folder.
+
+## Sign-off
+
+The project needs the `signoff` command. It builds nothing: it checks the layouts, netlists, views and benches that this repository builds, and its configuration is signoff/agcell7.toml, which includes the locked specification signoff/agcell7.limits.toml.
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason; `make` accepts it and prints the list, but it is not a sign-off. `SIGNOFF FAIL` stops `make`.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| agcell7/ | template, rules, layout writer, netlister, LEF writer, marker and tie checks |
+| cells/CELL/ | xschem schematic and symbol |
+| layout/ | one Python description per cell |
+| netlist/, lef/ | committed views, generated |
+| benches/ | ngspice decks for signoff's benches |
+| signoff/ | configuration, locked limits, pending list |
+| tests/ | pytest tests, own cases, planted faults |
+| doc/ | template, cells, design review, CI figures |
