@@ -18,7 +18,7 @@ NDIFF_TO_NWELL = 340  # difftap.9
 NWELL_ENCLOSE_NTAP = 180  # difftap.10
 PTAP_TO_NWELL = 130  # difftap.11
 NFET_MIN_WIDTH = 420  # narrower scnfet extracts as special_nfet_01v8
-PFET_MIN_WIDTH = 420
+PFET_MIN_WIDTH = 420  # the models' narrowest pfet_01v8 bin
 
 # CONTACTS
 LICON_SIZE = 170  # licon.1

@@ -38,11 +38,12 @@ PDIFF_TOP = ROW_HEIGHT - DIFF_FROM_EDGE  # 2145
 GATE_CONTACT_Y = NDIFF_TOP + GATE_CONTACT_TO_NDIFF + rules.LICON_SIZE // 2  # 940
 
 # WELL AND IMPLANTS
-# The n-well edge sits halfway between the limits set by the n and p bands.
+# The n-well edge and the implant line sit inside the limits that the n and p
+# bands set, with margin to both.
 NWELL_Y_MIN = NDIFF_TOP + rules.NDIFF_TO_NWELL  # 1005
 NWELL_Y_MAX = PDIFF_BOTTOM - rules.NWELL_ENCLOSE_PDIFF  # 1080
 NWELL_Y = 1040
-NWELL_OVERHANG = 190  # beyond the top and sides, as the tap's enclosure needs
+NWELL_OVERHANG = 190  # beyond the sides for the tap's difftap.10, beyond the top to merge
 IMPLANT_Y = 960
 IMPLANT_OVERHANG = 190  # beyond the rails, overlapping the mirrored row's own
 

@@ -142,7 +142,8 @@ def main(argv=None):
     check_tap(text)
     figures = judge(run_bench(arguments.deck, netlist, arguments.out))
     print(f"{TAP}: VPB and VPWR tied, VNB and VGND tied; " +
-          ", ".join(f"{k} = {v:.3g}" for k, v in figures.items()))
+          ", ".join(f"{k} = {v:.3g}" for k, v in figures.items()) +
+          "; 1 Magic extraction, 1 ngspice run")
     return 0
 
 

@@ -233,5 +233,5 @@ part, and each case stands in signoff/pending until then.
        between any two terminals of a device to the PDK's rating of the
        1.8 V devices, over all input transitions and corners. The second
        asks serf_sum_function for zero errors. The request to add both to
-       the locked table stands as its own item.
+       the locked table is named in the fa_serf_1 row of signoff/pending.
      - Step 4. The rows and the request are listed in signoff/pending.
