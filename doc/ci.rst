@@ -53,9 +53,17 @@ Abutment junctions
 ------------------
 
 The ordinary run reported "no violation on 136 side-by-side junctions in 16
-rows" for rows_2.38um, with a note that above and below, each cell meets
-itself and a sample of the others. With eight row cells (tap and fillers
-included) every side-by-side pair in every flip fits under the 500
-junctions of an ordinary run, so no ``--release`` run is needed yet. With
-the 14 row cells of the plan there will be 784, and only a ``--release``
-run will cover them all.
+rows" for its one item, rows_2.38um, with the note that above and below,
+each cell meets itself and a sample of the others. The rows are the flat
+array in build/signoff/agcell7/abutment/placed.gds, which holds 347 cell
+outlines (prBoundary). Sorting them by width and by whether tap or poly lies
+inside gives 192 tap_1, 21 fill_1, 21 fill_2, 22 inv_1, 21 fill_4, 24 buf_2,
+23 and2_1 and 23 fill_8, so all eight cells stand in those rows, most of the
+taps between the others. The report gives the count of side-by-side junctions
+but not the list, and we have not taken the pairs apart from the array, so
+this note does not say which pairs and flips the 136 are.
+
+The plan counts 14 x 14 x 4 = 784 junctions for its 14 row cells, over the
+500 that an ordinary run checks, so from then on only a ``--release`` run
+will cover every junction. No ``--release`` run has been made yet, because
+signoff/pending is not empty.
