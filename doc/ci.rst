@@ -58,8 +58,7 @@ each cell meets itself and a sample of the others. The rows are the flat
 array in build/signoff/agcell7/abutment/placed.gds, which holds 347 cell
 outlines (prBoundary). Sorting them by width and by whether tap or poly lies
 inside gives 192 tap_1, 21 fill_1, 21 fill_2, 22 inv_1, 21 fill_4, 24 buf_2,
-23 and2_1 and 23 fill_8, so all eight cells stand in those rows, most of the
-taps between the others. The report gives the count of side-by-side junctions
+23 and2_1 and 23 fill_8, so all eight cells stand in those rows. The report gives the count of side-by-side junctions
 but not the list, and we have not taken the pairs apart from the array, so
 this note does not say which pairs and flips the 136 are.
 
