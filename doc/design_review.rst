@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan of the library was reviewed before any design work, and the review
-raised findings R1 to R15. A second review later raised five more cases. This
+The design review of the plan, made before any design work, raised
+findings R1 to R15. A second review later raised five more cases. This
 note keeps each of them with its fix and with the test or run that covers it.
 
 Most of the library is not built yet. Where a row's cover belongs to a later

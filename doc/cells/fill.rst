@@ -54,7 +54,8 @@ rails, VPB on the n-well (y = 1.04 to 2.57) and VNB on the pwell (y = 0 to
 Area
 ----
 
-Our area is the area_um2 figure of signoff's lvs check, which equals the LEF
+Our area is the area_um2 figure of signoff's lvs check in the clean-clone CI
+run of commit 604fd2b (doc/ci.rst), which equals the LEF
 width times 2.38. The kit's is its LEF width times 2.72, and its fillers
 have the same widths as ours.
 
@@ -131,8 +132,9 @@ runs it at all four corners.
      - at most 0.001 nA
      - 0 nA
 
-The result is 0 nA at every corner.
+The result is 0 nA at every corner in the clean-clone CI run of commit
+604fd2b (doc/ci.rst).
 
 The planted fault fill_rails_shorted (tests/faults/fill_rails_shorted.patch)
-adds a li1 strap across fill_1. signoff's lvs catches it with "the ports
-VGND and VPWR are shorted".
+adds a li1 strap across fill_1. In the same run signoff's faults check
+reported it caught by lvs with "the ports VGND and VPWR are shorted".

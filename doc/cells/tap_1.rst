@@ -65,7 +65,8 @@ the two li1 straps under OBS.
 Area
 ----
 
-Our area is the area_um2 figure of signoff's lvs check, which equals the LEF
+Our area is the area_um2 figure of signoff's lvs check in the clean-clone CI
+run of commit 604fd2b (doc/ci.rst), which equals the LEF
 width times 2.38. The kit's is its LEF width times 2.72.
 
 .. list-table::
@@ -97,6 +98,8 @@ between VNB and VGND, so the deck cannot see the ties.
 
 ``python3 -m agcell7.ties`` stands in for them. It extracts the tap with
 Magic writing shorted ports as zero-ohm resistors and runs the same deck.
+The figures below are those it printed in the clean-clone CI run of commit
+604fd2b (doc/ci.rst).
 
 .. list-table::
    :header-rows: 1
@@ -118,4 +121,4 @@ the substrate sits 1.8 V x 1e-18 above VGND.
 The planted fault tap_well_untied (tests/faults/tap_well_untied.patch)
 removes the ntap contacts. ``python3 -m agcell7.ties`` then refuses the tap
 with "VPB and VPWR are not tied", which is the fault's expected message in
-signoff/agcell7.toml.
+signoff/agcell7.toml. signoff's faults check passed on it in the same run.
