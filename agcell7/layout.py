@@ -217,14 +217,5 @@ class Cell:
         return found
 
     # VIEWS
-    def nets(self, layer):
-        return sorted({s.net for s in self.shapes if s.layer == layer and s.net})
-
     def boxes(self, layer, net=None):
         return [s.box for s in self.shapes if s.layer == layer and (net is None or s.net == net)]
-
-
-def write(cell, mag_dir):
-    from agcell7.magic import write_mag
-
-    write_mag(cell, f"{mag_dir}/{cell.name}.mag")

@@ -215,30 +215,3 @@ def write_gds(cell, mag_dir, gds_path):
     run_magic(script, mag_dir, f"{cell}.gds")
     if not gds_path.exists():
         raise LayoutError(f"magic wrote no GDS for {cell}")
-
-
-def drc_count(cell, mag_dir):
-    """Errors of Magic's full rule set on one cell, as (count, listing)."""
-    mag_dir = Path(mag_dir).resolve()
-    script = "\n".join([
-        f"cd {mag_dir}",
-        f"load {cell}",
-        "select top cell",
-        "drc style drc(full)",
-        "drc check",
-        "drc catchup",
-        "set count [drc list count total]",
-        "puts \"DRC_COUNT $count\"",
-        "foreach {why boxes} [drc listall why] { foreach b $boxes { puts \"DRC_WHY $why :: $b\" } }",
-    ])
-    output = run_magic(script, mag_dir, f"{cell}.drc")
-    count = None
-    listing = []
-    for line in output.splitlines():
-        if line.startswith("DRC_COUNT"):
-            count = int(line.split()[1])
-        elif line.startswith("DRC_WHY"):
-            listing.append(line[len("DRC_WHY "):])
-    if count is None:
-        raise LayoutError(f"magic printed no DRC count for {cell}")
-    return count, listing

@@ -65,10 +65,6 @@ def li_track_x(k):
     return LI_X_OFFSET + k * LI_X_PITCH
 
 
-def met1_track_x(k):
-    return MET1_X_OFFSET + k * MET1_X_PITCH
-
-
 def free_met1_tracks(rail_width, wire_width=rules.MET1_WIDTH, space=rules.MET1_SPACE):
     """Horizontal met1 tracks that a wire of wire_width can use beside rails of rail_width."""
     free = []
