@@ -53,18 +53,3 @@ def check_gds(path):
         )
     return top.name
 
-
-def check_all(paths):
-    """Check every file and raise once, naming each file that failed."""
-    paths = list(paths)
-    if not paths:
-        raise MarkerError("no GDS files to check")
-    failures = []
-    for path in paths:
-        try:
-            check_gds(path)
-        except MarkerError as error:
-            failures.append(str(error))
-    if failures:
-        raise MarkerError(f"{len(failures)} of {len(paths)} GDS files fail the marker check:\n" + "\n".join(failures))
-    return len(paths)

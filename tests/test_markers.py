@@ -37,10 +37,6 @@ def test_built_gds_passes(built, index):
     assert markers.check_gds(built[index]) == KINDS[index]
 
 
-def test_check_all_on_built(built):
-    assert markers.check_all(built) == len(KINDS)
-
-
 def test_build_stops_on_missing_marker(tmp_path, monkeypatch):
     def bare_gds(cell, mag_dir, gds_path):
         Path(gds_path).parent.mkdir(parents=True, exist_ok=True)
@@ -95,15 +91,3 @@ def test_garbled_file(tmp_path):
     with pytest.raises(MarkerError, match=r"garbled\.gds: unreadable GDS"):
         markers.check_gds(path)
 
-
-def test_check_all_names_every_failure(built, tmp_path):
-    bare = write_case(tmp_path / "bare.gds", [(235, 4, (0, 0, 460, 2380))])
-    with pytest.raises(MarkerError, match=r"2 of 5 GDS files fail") as failure:
-        markers.check_all(built + [bare, tmp_path / "absent.gds"])
-    assert "bare.gds" in str(failure.value)
-    assert "absent.gds" in str(failure.value)
-
-
-def test_check_all_without_files():
-    with pytest.raises(MarkerError, match="no GDS files to check"):
-        markers.check_all([])
