@@ -36,8 +36,9 @@ pending:
 update: views
 	$(PYTHON) -m agcell7 update
 
+# The locked pending file is the list signoff's lock check allows, not ours.
 lock:
-	rsync -rl --exclude pending ../shared/lock/ .
+	cd ../shared/lock && find . -type f ! -name pending -exec cp --parents {} $(CURDIR)/ \;
 
 clean:
 	rm -rf build

@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from agcell7 import rules
 from agcell7 import template as t
-from agcell7.magic import LayoutError
+from agcell7.magic import LayoutError, to_units
 
 POWER_PORTS = ("VGND", "VNB", "VPB", "VPWR")
 PORT_USE = {"VGND": "ground", "VNB": "ground", "VPB": "power", "VPWR": "power"}
@@ -37,6 +37,7 @@ class Cell:
     shapes: list = field(default_factory=list)
     labels: list = field(default_factory=list)
     devices: list = field(default_factory=list)
+    hints: dict = field(default_factory=dict)
 
     def __post_init__(self):
         self.width = t.width_of(self.sites)
@@ -80,14 +81,22 @@ class Cell:
         else:
             nsdm = band((bottom, t.IMPLANT_Y))
             psdm = band((t.IMPLANT_Y, top))
+        extra = [(f"MASKHINTS_{layer}", band_boxes(boxes)) for layer, boxes in sorted(self.hints.items())]
         return [
             ("FIXED_BBOX", box),
             ("MASKHINTS_STDCELL", box),
             ("MASKHINTS_NSDM", nsdm),
             ("MASKHINTS_PSDM", psdm),
-        ]
+        ] + extra
 
     # PRIMITIVES
+    def hint(self, layer, box):
+        """A mask layer that Magic adds to what it derives, such as NPC."""
+        x0, y0, x1, y1 = box
+        if x1 <= x0 or y1 <= y0:
+            raise LayoutError(f"{self.name}: empty {layer} hint {box}")
+        self.hints.setdefault(layer, []).append(tuple(box))
+
     def add(self, layer, box, net=None):
         x0, y0, x1, y1 = box
         if x1 <= x0 or y1 <= y0:
@@ -158,12 +167,19 @@ class Cell:
             raise rules.RuleError(f"{self.name}: nfet {width} nm is wider than the n band")
         self._diffusion("ndiff", x_low, x_high, t.NDIFF_BOTTOM, t.NDIFF_BOTTOM + width, gates, "nfet")
 
-    def pfets(self, x_low, x_high, width, gates):
-        """A p diffusion from x_low to x_high, width tall down from the p band's top."""
+    def pfets(self, x_low, x_high, width, gates, bottom=None):
+        """A p diffusion from x_low to x_high, width tall down from the p band's top.
+
+        With bottom set, the diffusion rises from that edge instead, which leaves
+        room above a narrow pfet for a gate contact.
+        """
         rules.check_pfet(width)
         if width > t.WP_MAX:
             raise rules.RuleError(f"{self.name}: pfet {width} nm is wider than the p band")
-        self._diffusion("pdiff", x_low, x_high, t.PDIFF_TOP - width, t.PDIFF_TOP, gates, "pfet")
+        y_low = t.PDIFF_TOP - width if bottom is None else bottom
+        if y_low < t.PDIFF_BOTTOM or y_low + width > t.PDIFF_TOP:
+            raise rules.RuleError(f"{self.name}: pfet {y_low}..{y_low + width} leaves the p band")
+        self._diffusion("pdiff", x_low, x_high, y_low, y_low + width, gates, "pfet")
 
     def _diffusion(self, layer, x_low, x_high, y_low, y_high, gates, kind):
         rules.check_diffusion_edge(min(y_low, self.height - y_high))
@@ -219,3 +235,7 @@ class Cell:
     # VIEWS
     def boxes(self, layer, net=None):
         return [s.box for s in self.shapes if s.layer == layer and (net is None or s.net == net)]
+
+
+def band_boxes(boxes):
+    return " ".join(" ".join(str(to_units(v)) for v in box) for box in boxes)

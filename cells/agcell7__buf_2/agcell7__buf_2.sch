@@ -44,7 +44,7 @@ C {iopin.sym} -200 -190 0 0 {name=p4 lab=VNB}
 C {iopin.sym} -200 -160 0 0 {name=p5 lab=VPB}
 C {iopin.sym} -200 -130 0 0 {name=p6 lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MPI
-W=0.86
+W=0.42
 L=0.15
 nf=1
 mult=1
