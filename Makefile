@@ -6,11 +6,11 @@ CONFIG := signoff/agcell7.toml
 # Each stage prints its wall time after its own counts.
 STAGE = @start=$$(date +%s); $(2) || exit 1; echo "stage $(1): $$(( $$(date +%s) - start )) s"
 
-.PHONY: all test setup views ties pytest signoff pending update lock clean
+.PHONY: all test setup views ties access pytest signoff pending update lock clean
 
-all: setup views ties signoff pending
+all: setup views ties access signoff pending
 
-test: setup views pytest ties signoff pending
+test: setup views pytest ties access signoff pending
 
 setup:
 	@command -v patch > /dev/null || (apt-get update -qq && apt-get install -y -qq patch > /dev/null)
@@ -21,6 +21,9 @@ views:
 
 ties: views
 	$(call STAGE,ties,$(PYTHON) -m agcell7.ties)
+
+access: views
+	$(call STAGE,access,$(PYTHON) -m agcell7.access)
 
 pytest:
 	$(call STAGE,pytest,$(PYTHON) -m pytest -q -p no:cacheprovider)

@@ -2,8 +2,9 @@ Design review
 =============
 
 The design review of the plan, made before any design work, raised
-findings R1 to R15. A second review later raised five more cases. This
-note keeps each of them with its fix and with the test or run that covers it.
+findings R1 to R15. A second round on the restored SERF cell raised S1 to
+S10. This note keeps each of them with its fix and with the test or run that
+covers it.
 
 Most of the library is not built yet. Where a row's cover belongs to a later
 part, we name the step of the Order of work in the agcell7 architecture that
@@ -24,34 +25,34 @@ Findings R1 to R15
      - Covered by
    * - R1
      - high
-     - In fa_serf_1 with A = B = 1, COUT loses two thresholds. X charges
-       through nfets to VDD - Vtn and the carry nfet passes A only to
-       X - Vtn. COUT stays near 0.7 V at tt and 0.5 V at ss, which the
+     - In the 10-device SERF with A = B = 1, COUT loses two thresholds. X
+       charges through nfets to VDD - Vtn and the carry nfet passes A only
+       to X - Vtn. COUT stays near 0.7 V at tt and 0.5 V at ss, which the
        receiving inv_1 reads as 0 at any device width.
-     - The rows serf_margin_high and serf_margin_low stay as locked and are
-       expected to fail. Each attempt is listed and the rows are never
-       loosened. signoff's ``levels`` states the swing reached, and the
-       logic item is listed where no pair of levels holds. The SERF
-       multiplier is proved at gate level only.
-     - Step 4 adds the serf_levels bench at every corner and a
-       transistor-level bench of fa_serf_1 driving inv_1. Listed in
-       signoff/pending.
+     - fa_serf_1 keeps SERF's logic and restores it, with X driven in every
+       state and inverting output drivers (S1). The locked rows
+       serf_margin_high and serf_margin_low hold its SUM and COUT 0.1 V past
+       the receiving inv_1's unity-gain points. The 10-device cell stays as
+       a study bench.
+     - Issue 11 adds fa_serf_1, benches/serf10_study.sp and the serf_levels
+       bench at every corner. Listed in signoff/pending.
    * - R2
      - medium
      - When A and B rise together with X high, X is coupled above the
        supply (about 2.1 V at tt, 2.3 V at ff). signoff checks no voltage
        across devices.
-     - A bench row of our own bounds the peak node voltage, with the limit
-       of second-review case 5. A miss is listed.
-     - Step 4 adds the SERF stress bench row. Listed in signoff/pending.
+     - Locked rows serf_overshoot (held level at most 0.05 V beyond a rail)
+       and serf_peak (transient excursion at most that of the kit's fa_1 on
+       the same bench), from S6 and S9.
+     - Issue 11 adds the serf_levels bench. Listed in signoff/pending.
    * - R3
      - high
      - A cut of the inner XNOR node planted in schematic and layout alike
        breaks no passing logic item, because COUT already fails logic.
      - Two ``[[fault]]`` entries. lvs catches the cut in the layout only,
-       and the row serf_sum_function (SUM errors against VDD/2 over the 8
-       input states) catches the cut in both.
-     - Step 4 adds both faults and the row. Listed in signoff/pending.
+       and the locked row serf_function (SUM or COUT on the wrong side of
+       VDD/2 in a held state) or logic catches the cut in both.
+     - Issue 11 adds both faults. Listed in signoff/pending.
    * - R4
      - medium
      - At ss, 1.60 V, -40 C the inv_1 VIH of 0.830 V lies below a SERF
@@ -96,18 +97,20 @@ Findings R1 to R15
      - buf_2 is in the first set, is the platform's
        MIN_BUF_CELL_AND_PORTS, and is placed by the generator on the
        product outputs.
-     - buf_2 is drawn now in four sites and signed off with the first
-       cells. Step 5 adds the platform and the ORFS run, which must reach
-       6_final.odb with buf_2 in the routed item. Listed in
-       signoff/pending.
+     - buf_2 is drawn in four sites and signed off with the first cells.
+       Its redraw at commit 1bac003 wires nb in li1 and poly, so pin A has a
+       free crossing and all five met1 tracks cross the cell, which
+       ``python3 -m agcell7.access`` checks in every CI run. Step 5 adds the
+       platform and the ORFS run, which must reach 6_final.odb with buf_2 in
+       the routed item. Listed in signoff/pending.
    * - R9
      - medium
      - signoff's arcs drives each pin from an ideal source, so no inv_1 can
        sit before a pass-transistor input. With a real inv_1 driver, A to
        SUM was 7.5% slower than with a ramp of the same slew.
      - Characterise with the ideal source and the library waveform. The
-       driver's share goes to a whole-path bench of our own, which
-       second-review case 4 gives a limit.
+       driver's share goes to the whole_path bench, held by the locked row
+       whole_path (S4).
      - Step 2 adds the characteriser. Step 4 runs arcs on fa_serf_1 and
        fa_10t_2 and the whole-path bench. Listed in signoff/pending.
    * - R10
@@ -168,70 +171,99 @@ Findings R1 to R15
        records which junctions an ordinary run checked. The ``--release``
        run comes with the first release at step 5.
 
-Second review
--------------
+Second round
+------------
 
-The second review read the plan and the specification and raised five
-cases. Each held for the plan as it stood. None of the parts concerned is
-built yet, so each answer is a rule we carry into the step that builds the
-part, and each case stands in signoff/pending until then.
+The second round reviewed the restored SERF cell, the flow and the
+specification. Its rows S5, S6 and S9 are now locked rows of the
+specification, copied into signoff/agcell7.limits.toml. None of the cells
+concerned is built yet, so each answer is a rule we carry into the issue
+that builds the part, and each case stands in signoff/pending until then.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 30 10 40 15
+   :widths: 5 8 32 32 23
 
-   * - Case
+   * - ID
+     - Severity
      - Failing case
-     - Held
      - What we do
      - Where
-   * - 1
-     - The 10-device fa_serf_1 can never meet its level rows. Its COUT for
-       A = B = 1 loses two thresholds (the plan's own probe gave 0.71 V at
-       tt), so the miss would stay on the pending list for good and no
-       release could be cut.
-     - yes
-     - We keep the locked rows and do not loosen them. At step 4 we choose
-       from the schematic probe between the 10-device SERF with a listed
-       miss and a full-swing redesign.
-     - Step 4. Listed in signoff/pending.
-   * - 2
-     - fa_28t_1, fa_serf_1 and fa_10t_2 share pins and function, so ORFS's
-       repair steps can swap in fa_serf_1 after the generator's SERF
-       connection rule has run. A SERF COUT then drives a SERF CIN, and DRC,
-       LVS and the ideal Verilog models all pass.
-     - yes
-     - fa_serf_1 is marked dont_use in Liberty and in the platform, and the
-       SERF connection rule runs again on 6_final.v.
-     - Step 5. Listed in signoff/pending.
-   * - 3
-     - SERF levels depend on the previous input state. For A = B = 1 an X
-       that starts at VDD is coupled upward and COUT comes out high, while
-       an X that starts at 0 V stops at 1.25 V. A bench that visits each
-       state once can therefore report good levels.
-     - yes
-     - Each level and function figure of fa_serf_1 and fa_10t_2 is the
-       worst over all 56 ordered transitions between the 8 input states,
-       read after a stated hold time.
-     - Step 4. Listed in signoff/pending.
-   * - 4
+   * - S1
+     - high
+     - The 10-device SERF at ss_n40C_1v60 gives COUT 0.51 V for a 1 and
+       0.75 V for a 0, so no receiver restores it and its level rows could
+       never be met.
+     - fa_serf_1 drives X in every state and has inverting output drivers,
+       about 22 devices, with the area goal of 20 um2 kept. The 10-device
+       cell becomes a study bench printing its levels as stretch rows.
+     - Issue 11. Listed in signoff/pending.
+   * - S2
+     - high
+     - fa_28t_1, fa_serf_1 and fa_10t_2 share pins and function, so the
+       resizer may swap one flavour for another in the routed block.
+     - Adder instances are set dont_touch in the flow, and a test compares
+       the count of each cell type in 6_final.v with the generator's
+       netlist.
+     - Issue 13. Listed in signoff/pending.
+   * - S3
+     - high
+     - SERF levels depend on the state before, so a bench that visits each
+       state once can report good levels.
+     - Every level and function figure is the worst over all 56 ordered
+       transitions, read at the end of each held state.
+     - Issues 11 and 12, the serf_levels and tent_margin benches. Listed in
+       signoff/pending.
+   * - S4
+     - medium
      - Liberty delays of pass-transistor inputs come from an ideal source,
-       and nothing bounds their error with a real driver. A path of 300 ps
-       against 200 ps in Liberty would pass every row.
-     - yes
-     - A spec row of our own for the whole-path bench holds the measured
-       delay to the sum of the Liberty delays within 5% or 2 ps, at the
-       worst arc, slew, load and corner.
-     - Steps 2 and 4. Listed in signoff/pending.
-   * - 5
-     - The SERF overvoltage row has no limit and is not in the locked
-       table, and serf_sum_function is missing from it too. A cell could
-       meet the whole table with an overstressed device.
-     - yes, for the locked table
-     - We cannot edit the locked specification. At step 4 we add both rows
-       to the project's own configuration. The first holds the peak voltage
-       between any two terminals of a device to the PDK's rating of the
-       1.8 V devices, over all input transitions and corners. The second
-       asks serf_sum_function for zero errors. The request to add both to
-       the locked table is named in the fa_serf_1 row of signoff/pending.
-     - Step 4. The rows and the request are listed in signoff/pending.
+       and nothing bounded their error against a real driver.
+     - Locked row whole_path holds the error over the larger of 5% of the
+       measured delay and 2 ps to at most 1.
+     - Issue 3 starts the bench on the first cells, issue 12 completes it.
+       Listed in signoff/pending.
+   * - S5
+     - medium
+     - No row bounded the overvoltage of X, and serf_function was missing
+       from the locked table.
+     - Locked rows serf_function, serf_overshoot and serf_peak.
+     - Issue 11. Listed in signoff/pending.
+   * - S6
+     - high
+     - A keeper alone lets X float and couple to 2.11 V at tt when A and B
+       rise together. A limit on transient peaks alone would fail the kit's
+       fa_1 too.
+     - X is driven in every state. serf_overshoot limits the level held at
+       the end of a state, and serf_peak the transient excursion, relative
+       to the kit's fa_1 on the same bench.
+     - Issue 11. Listed in signoff/pending.
+   * - S7
+     - high
+     - A 4T-XNOR core gives fa_10t_2's drivers 0.51 V for a 1 and 0.75 V
+       for a 0 at ss_n40C_1v60, against an inv_1 VIH of 0.84 V and VIL of
+       0.70 V.
+     - The core uses the complement of A for full-swing XOR and XNOR, and
+       the project row tent_margin holds the nodes feeding the drivers
+       0.1 V past their unity-gain points.
+     - Issue 12. Listed in signoff/pending.
+   * - S8
+     - high
+     - Undriven pass-gate outputs ripple in 50, 166, 608 and 2,283 ps for
+       1, 2, 4 and 8 stages, which a one-stage case cannot show.
+     - Output drivers are required, and whole_path also runs a ripple of
+       four adders of each flavour.
+     - Issue 12. Listed in signoff/pending.
+   * - S9
+     - medium
+     - A fixed limit of 0.15 V over VPWR is 2.10 V at ff_n40C_1v95, above
+       the rating it cited.
+     - Replaced by the held and relative rows of S6.
+     - Locked, with serf_overshoot and serf_peak.
+   * - S10
+     - medium
+     - A 2 ps step for full adders and the new benches took the CI plan to
+       76 min on 2 cores.
+     - The level benches and whole_path have their own CI lines, and the
+       step count per edge is measured on fa_28t_1 against a 1 ps reference
+       before the adders are characterised.
+     - Issues 3 and 4. CI prints stage times and run counts.

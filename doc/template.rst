@@ -229,12 +229,15 @@ licon.5a, 0.04) and at least 0.135 from the cell side (half of difftap.3).
 
 buf_2 holds three gates and four terminals in four sites. At 0.23 these seven
 columns need 6 x 0.23 + 2 x (0.125 + 0.135) = 1.90, more than the 1.84 of
-four sites. At 0.22, a 0.44 gate pitch, they need exactly 1.84, so buf_2 uses
-that pitch.
+four sites. buf_2 uses gaps of 0.21 to 0.27 instead, wider between the input
+gate and the first output gate, where its p diffusion steps down to the
+narrow input pfet.
 
-and2_1's output gate sits at x = 1.625, off the track, where the p diffusion
-steps from 0.43 to 0.86 wide at x = 1.30. The step lies 0.075 from the B
-gate's poly (poly.4) and 0.25 from the output gate's poly (poly.7).
+A p diffusion step sits 0.075 beyond the narrow side's gate (poly.4) and at
+least 0.25 before the wide side's gate (poly.7), so the two gates lie at
+least 0.475 apart. and2_1 steps at x = 1.30 between its B gate and its
+output gate, and buf_2 at x = 0.62 between its A gate and its first output
+gate.
 
 Pins
 ----
@@ -242,9 +245,19 @@ Pins
 Signal pins are on li1. Each pin covers at least one crossing of a vertical
 li1 track with horizontal tracks 2 to 6, with room for a 0.17 mcon centred on
 it, so the router reaches the pin through an mcon. The layout writer refuses
-a pin without one. The LEF gives the signal pins on li1, VGND and VPWR on the
-met1 rails, VPB on the n-well and VNB on the pwell, and everything else under
-OBS.
+a pin without one, and the LEF writer refuses a signal net with li1 outside
+its labelled pin boxes. The LEF gives the signal pins on li1, VGND and VPWR
+on the met1 rails, VPB on the n-well and VNB on the pwell, and everything
+else under OBS.
+
+Cells wire in li1 and poly. met1 inside a row cell is allowed only where at
+least three of met1 tracks 2 to 6 stay free across the whole cell and no pin
+loses its access crossing. ``python3 -m agcell7.access`` holds every cell's
+LEF to this after the views are built. A crossing counts as free where the
+mcon lies in the pin's li1 and its met1 landing (0.23 x 0.29, m1.4 and m1.5,
+in either direction) keeps 0.14 (m1.2) from all met1 of other nets and OBS.
+Today no row cell has met1 besides the rails, so all five tracks are free
+over every cell.
 
 Markers
 -------
@@ -265,10 +278,20 @@ Markers
    * - MASKHINTS_NSDM, MASKHINTS_PSDM
      - nsdm, psdm
      - the implant bands above
+   * - MASKHINTS_NPC
+     - npc, 95/20
+     - where a cell names it, added to the NPC that Magic grows around poly
+       contacts
 
 Magic derives 81/4 only from transistors, so tap and fill cells would lack it
 without the property. The build checks that 81/4 covers 235/4 in every GDS it
 writes.
+
+Magic grows NPC 0.1 around each poly contact. A poly contact nearer than
+0.235 to a cell side would put its NPC under 0.27 (npc.2) from the NPC of a
+mirrored neighbour. Such a cell carries an NPC hint out to the side, where
+the two meet and merge, as buf_2 does for its A contact. The NPC hint keeps
+0.09 (licon.4) from every diffusion contact.
 
 Rail IR estimate
 ----------------

@@ -62,6 +62,8 @@ def build():
     n_box = cell.terminal("ndiffc", OUT_X, *n_band, "X", across=True)
     p_box = cell.terminal("pdiffc", OUT_X, *wide_band, "X", "high", across=True)
     cell.pin((OUT_STRAP_X - 85, n_box[1], OUT_STRAP_X + 85, p_box[3]), "X")
+    for box in (n_box, p_box):
+        cell.label("li1", box, "X")
 
     # INPUTS
     # Each pin covers its gate contact with the li.5 margin across the column,

@@ -1,7 +1,13 @@
+import os
 import re
 import shutil
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from decimal import Decimal
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from agcell7 import lef, library, views
@@ -10,6 +16,7 @@ from agcell7.magic import LayoutError
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
+FAULTS = Path(__file__).resolve().parent / "faults"
 MISNAMED = '''from agcell7.layout import Cell
 
 
@@ -72,3 +79,466 @@ def test_site_lef(tmp_path):
     assert "SITE agcell7_site\n" in text
     assert "  SIZE 0.46 BY 2.38 ;\n" in text
     assert "  SYMMETRY Y ;\n" in text
+
+
+# SCHEMATIC AND GDS CONVENTIONS
+DIRECTION = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+KIND = {"I": "input", "O": "output", "B": "inout"}
+SUPPLY_USE = {"VPWR": "POWER", "VPB": "POWER", "VGND": "GROUND", "VNB": "GROUND"}
+DRAWING = {"li1": (67, 20), "met1": (68, 20)}
+PIN_SHAPE = {"li1": (67, 16), "met1": (68, 16), "nwell": (64, 16), "pwell": (122, 16)}
+
+# Magic writes the pwell pin shape on 122/16 but its label on 64/59.
+PIN_LABEL = {"li1": (67, 5), "met1": (68, 5), "nwell": (64, 5), "pwell": (64, 59)}
+
+NUMBER = r"-?\d+(?:\.\d+)?"
+HEADER_LINE = re.compile(r"(VERSION|BUSBITCHARS|DIVIDERCHAR) [^;]+ ;")
+MACRO_LINE = re.compile(r"(CLASS|FOREIGN|ORIGIN|SIZE|SYMMETRY|SITE) [^;]+ ;")
+DIRECTION_LINE = re.compile(r"DIRECTION (\S+) ;")
+USE_LINE = re.compile(r"USE (\S+) ;")
+LAYER_LINE = re.compile(r"LAYER (\S+) ;")
+RECT_LINE = re.compile(rf"RECT ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER}) ;")
+
+
+# LEF READER
+
+@dataclass
+class Pin:
+    direction: str = "missing"
+    use: str = "missing"
+    rects: dict = field(default_factory=dict)  # layer: [(x0, y0, x1, y1) in nm]
+
+
+@dataclass
+class Macro:
+    name: str
+    pins: dict = field(default_factory=dict)
+    obstructions: dict = field(default_factory=dict)  # layer: [(x0, y0, x1, y1) in nm]
+
+
+def nanometres(values):
+    box = tuple(Decimal(value) * 1000 for value in values)
+    if any(v != v.to_integral_value() for v in box):
+        return None
+    return tuple(int(v) for v in box)
+
+
+def read_lef(text, cell):
+    """The macro of a one-cell LEF, with a problem for every line not understood."""
+    problems = []
+    macro = pin = pin_name = layer = None
+    state = "library"
+    for number, line in enumerate(text.splitlines(), start=1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        words = line.split()
+        rect = RECT_LINE.fullmatch(line)
+
+        if state == "library" and HEADER_LINE.fullmatch(line):
+            pass
+        elif state == "library" and words[0] == "MACRO" and len(words) == 2:
+            macro = Macro(words[1])
+            state = "macro"
+        elif state == "macro" and MACRO_LINE.fullmatch(line):
+            pass
+        elif state == "macro" and words[0] == "PIN" and len(words) == 2:
+            pin_name = words[1]
+            if pin_name in macro.pins:
+                problems.append(f"{cell}: LEF line {number} repeats PIN {pin_name}")
+            pin = macro.pins.setdefault(pin_name, Pin())
+            state = "pin"
+        elif state == "pin" and DIRECTION_LINE.fullmatch(line):
+            pin.direction = words[1]
+        elif state == "pin" and USE_LINE.fullmatch(line):
+            pin.use = words[1]
+        elif state == "pin" and line == "PORT":
+            layer = None
+            state = "port"
+        elif state == "port" and line == "END":
+            state = "pin"
+        elif state == "pin" and words == ["END", pin_name]:
+            state = "macro"
+        elif state == "macro" and line == "OBS":
+            layer = None
+            state = "obs"
+        elif state == "obs" and line == "END":
+            state = "macro"
+        elif state in ("port", "obs") and LAYER_LINE.fullmatch(line):
+            layer = words[1]
+        elif state in ("port", "obs") and layer and rect and nanometres(rect.groups()):
+            shapes = pin.rects if state == "port" else macro.obstructions
+            shapes.setdefault(layer, []).append(nanometres(rect.groups()))
+        elif state == "macro" and words == ["END", macro.name]:
+            state = "closed"
+        elif state == "closed" and line == "END LIBRARY":
+            state = "done"
+        else:
+            problems.append(f"{cell}: LEF line {number} not understood: {line!r}")
+
+    if macro is None:
+        problems.append(f"{cell}: LEF has no MACRO")
+    elif macro.name != cell:
+        problems.append(f"{cell}: LEF holds MACRO {macro.name}")
+    elif state != "done":
+        problems.append(f"{cell}: LEF stops before END LIBRARY")
+    return macro, problems
+
+
+def boxes_region(boxes):
+    region = db.Region()
+    for box in boxes:
+        region.insert(db.Box(*box))
+    return region
+
+
+def microns(box):
+    return f"({box.left / 1000:g}, {box.bottom / 1000:g}) to ({box.right / 1000:g}, {box.top / 1000:g}) um"
+
+
+# SCHEMATIC AND GDS READERS
+
+def read_pininfo(text, cell):
+    """Pin kinds, I, O or B, from the *.PININFO line of the cell's netlist."""
+    problems = []
+    if not re.search(rf"^\.subckt {re.escape(cell)}(\s|$)", text, re.M):
+        problems.append(f"{cell}: netlist has no .subckt {cell}")
+    lines = [line.split()[1:] for line in text.splitlines() if line.split()[:1] == ["*.PININFO"]]
+    if not lines:
+        return {}, problems + [f"{cell}: netlist has no *.PININFO line"]
+    if len(lines) > 1:
+        return {}, problems + [f"{cell}: netlist has {len(lines)} *.PININFO lines"]
+
+    kinds = {}
+    for word in lines[0]:
+        pin, _, kind = word.rpartition(":")
+        if not pin or kind not in DIRECTION or pin in kinds:
+            problems.append(f"{cell}: *.PININFO entry {word!r} not understood")
+        else:
+            kinds[pin] = kind
+    if not kinds:
+        problems.append(f"{cell}: *.PININFO lists no pins")
+    return kinds, problems
+
+
+def read_gds(path, cell):
+    path = Path(path)
+    if not path.is_file():
+        return None, [f"{cell}: no GDS at {path}"]
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        return None, [f"{cell}: {path} does not read ({error})"]
+    tops = [top.name for top in layout.top_cells()]
+    if tops != [cell]:
+        return None, [f"{cell}: {path} has top cells {tops}, expected {cell} alone"]
+    if abs(layout.dbu - 0.001) > 1e-9:
+        return None, [f"{cell}: {path} has a database unit of {layout.dbu} um, expected 0.001"]
+    return layout, []
+
+
+def placed(layout, layer):
+    """Each shape on a GDS layer, flattened, with its transformation."""
+    index = layout.find_layer(*layer)
+    if index is None:
+        return
+    shapes = layout.top_cell().begin_shapes_rec(index)
+    while not shapes.at_end():
+        yield shapes.shape(), shapes.trans()
+        shapes.next()
+
+
+# CHECKS
+
+def direction_problems(cell, lef_text, netlist_text):
+    """Each LEF pin's DIRECTION and USE against the schematic's pin kind, one problem per mismatch."""
+    kinds, problems = read_pininfo(netlist_text, cell)
+    macro, lef_problems = read_lef(lef_text, cell)
+    problems += lef_problems
+    if macro is None or not kinds:
+        return problems
+
+    for name, kind in kinds.items():
+        pin = macro.pins.get(name)
+        if pin is None:
+            problems.append(f"{cell} pin {name}: LEF has no PIN, schematic {KIND[kind]}")
+            continue
+        if pin.direction != DIRECTION[kind]:
+            problems.append(f"{cell} pin {name}: LEF DIRECTION {pin.direction}, schematic {KIND[kind]}")
+        use = "SIGNAL" if kind in ("I", "O") else SUPPLY_USE.get(name)
+        if use is None:
+            problems.append(f"{cell} pin {name}: schematic inout, but {name} is no supply")
+        elif pin.use != use:
+            problems.append(f"{cell} pin {name}: LEF USE {pin.use}, schematic {KIND[kind]} needs USE {use}")
+    for name in sorted(macro.pins.keys() - kinds.keys()):
+        problems.append(f"{cell} pin {name}: LEF PIN, schematic has no such pin")
+    return problems
+
+
+def obstruction_problems(cell, lef_text, gds_path):
+    """li1 and met1 of the GDS that lie under no LEF PIN or OBS rectangle of their layer."""
+    macro, problems = read_lef(lef_text, cell)
+    layout, gds_problems = read_gds(gds_path, cell)
+    problems += gds_problems
+    if macro is None or layout is None:
+        return problems
+
+    for layer, drawing in DRAWING.items():
+        metal = db.Region()
+        for shape, trans in placed(layout, drawing):
+            if shape.is_box() or shape.is_polygon() or shape.is_path():
+                metal.insert(shape.polygon.transformed(trans))
+        if metal.is_empty():
+            problems.append(f"{cell} {layer}: GDS has no {drawing[0]}/{drawing[1]} drawing")
+            continue
+        pins = boxes_region(box for pin in macro.pins.values() for box in pin.rects.get(layer, []))
+        obstructions = boxes_region(macro.obstructions.get(layer, []))
+        bare = metal - pins - obstructions
+        if not bare.is_empty():
+            problems.append(f"{cell} {layer}: metal under no PIN or OBS within {microns(bare.bbox())}")
+    return problems
+
+
+def pin_shape_problems(cell, lef_text, gds_path):
+    """Each LEF PIN's rectangles against the GDS pin shapes that carry the pin's label, layer by layer."""
+    macro, problems = read_lef(lef_text, cell)
+    layout, gds_problems = read_gds(gds_path, cell)
+    problems += gds_problems
+    if macro is None or layout is None:
+        return problems
+
+    # LABELS TO PIN SHAPES
+    drawn = {}
+    for layer, pin_layer in PIN_SHAPE.items():
+        shapes = [shape.polygon.transformed(trans) for shape, trans in placed(layout, pin_layer)
+                  if shape.is_box() or shape.is_polygon() or shape.is_path()]
+        nets = [set() for _ in shapes]
+        for shape, trans in placed(layout, PIN_LABEL[layer]):
+            if not shape.is_text():
+                continue
+            text = shape.text.transformed(trans)
+            point = db.Point(text.x, text.y)
+            inside = [i for i, polygon in enumerate(shapes) if polygon.inside(point)]
+            if not inside:
+                problems.append(f"{cell} {layer}: label {text.string} at "
+                                f"({text.x / 1000:g}, {text.y / 1000:g}) um sits in no pin shape")
+            for i in inside:
+                nets[i].add(text.string)
+        for polygon, labels in zip(shapes, nets):
+            if len(labels) != 1:
+                problems.append(f"{cell} {layer}: pin shape {microns(polygon.bbox())} carries "
+                                f"{len(labels)} labels {' '.join(sorted(labels))}".rstrip())
+                continue
+            drawn.setdefault((labels.pop(), layer), db.Region()).insert(polygon)
+
+    # LEF AGAINST LAYOUT
+    written = {}
+    for name, pin in macro.pins.items():
+        for layer, boxes in pin.rects.items():
+            written[(name, layer)] = boxes_region(boxes)
+    for name, layer in sorted(drawn.keys() | written.keys()):
+        layout_pin = drawn.get((name, layer), db.Region())
+        lef_pin = written.get((name, layer), db.Region())
+        difference = layout_pin ^ lef_pin
+        if lef_pin.is_empty():
+            problems.append(f"{cell} pin {name} {layer}: LEF has no rectangle, "
+                            f"layout has pin shapes within {microns(layout_pin.bbox())}")
+        elif layout_pin.is_empty():
+            problems.append(f"{cell} pin {name} {layer}: LEF rectangles within {microns(lef_pin.bbox())}, "
+                            f"layout has no pin shape")
+        elif not difference.is_empty():
+            problems.append(f"{cell} pin {name} {layer}: LEF rectangles differ from the layout's pin shapes "
+                            f"within {microns(difference.bbox())}")
+    return problems
+
+
+# BUILT VIEWS
+
+@dataclass
+class Built:
+    folder: Path
+    errors: dict
+
+    def views(self, cell):
+        if cell in self.errors:
+            pytest.fail(f"{cell} did not build: {self.errors[cell]}")
+        lef_text = (self.folder / "lef" / f"{cell}.lef").read_text()
+        return lef_text, self.folder / "build" / "gds" / f"{cell}.gds"
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    # A cell that fails to build fails its own tests only, so the others are still checked.
+    folder = tmp_path_factory.mktemp("views")
+    errors = {}
+    for cell in library.CELLS:
+        try:
+            views.build_cell(REPOSITORY, cell, folder / "build", folder / "lef")
+        except ValueError as error:
+            errors[cell] = str(error)
+    return Built(folder, errors)
+
+
+def schematic(cell):
+    return (REPOSITORY / "netlist" / f"{cell}.spice").read_text()
+
+
+def written(cell):
+    layout = library.load(REPOSITORY, cell)
+    return lef.cell_lef(layout, library.description_path(".", cell).as_posix())
+
+
+# EVERY CELL
+
+@pytest.mark.parametrize("cell", library.CELLS)
+def test_pin_directions_follow_schematic(cell):
+    problems = direction_problems(cell, written(cell), schematic(cell))
+    assert not problems, "\n".join(problems)
+
+
+@pytest.mark.parametrize("cell", library.CELLS)
+def test_obstructions_cover_other_metal(cell, built):
+    problems = obstruction_problems(cell, *built.views(cell))
+    assert not problems, "\n".join(problems)
+
+
+@pytest.mark.parametrize("cell", library.CELLS)
+def test_pin_rectangles_equal_layout_pins(cell, built):
+    problems = pin_shape_problems(cell, *built.views(cell))
+    assert not problems, "\n".join(problems)
+
+
+# PLANTED BUGS
+
+WRITER = """
+import sys
+from pathlib import Path
+from agcell7 import lef, library
+root, out = sys.argv[1], sys.argv[2]
+print(Path(lef.__file__).resolve())
+for cell in library.CELLS:
+    lef.write_cell(library.load(root, cell), library.description_path(".", cell).as_posix(), out)
+"""
+
+
+def patched_writer_lef(tmp_path, patch_name):
+    """LEF of every cell, by cell, from a copy of agcell7/ with a planted bug applied."""
+    patch = shutil.which("patch")
+    if patch is None:
+        pytest.fail("patch is not on PATH, so the planted bug can't be applied")
+    copy = tmp_path / "copy"
+    shutil.copytree(REPOSITORY / "agcell7", copy / "agcell7", ignore=shutil.ignore_patterns("__pycache__"))
+    applied = subprocess.run(
+        [patch, "-p1", "--batch", "--forward", "--fuzz=0", "-i", str(FAULTS / patch_name)],
+        cwd=copy, capture_output=True, text=True, stdin=subprocess.DEVNULL,
+    )
+    if applied.returncode != 0:
+        pytest.fail(f"{patch_name} does not apply to agcell7/: {applied.stdout}{applied.stderr}")
+
+    # -B keeps bytecode of the layout descriptions out of the real repository.
+    out = tmp_path / "lef"
+    search = os.pathsep.join(filter(None, [str(copy), os.environ.get("PYTHONPATH")]))
+    run = subprocess.run(
+        [sys.executable, "-B", "-c", WRITER, str(REPOSITORY), str(out)],
+        cwd=copy, env=dict(os.environ, PYTHONPATH=search),
+        capture_output=True, text=True, stdin=subprocess.DEVNULL,
+    )
+    if run.returncode != 0:
+        pytest.fail(f"the writer patched with {patch_name} fails:\n{run.stderr}")
+    writer = run.stdout.splitlines()[0] if run.stdout else "nothing"
+    if writer != str((copy / "agcell7" / "lef.py").resolve()):
+        pytest.fail(f"the subprocess ran {writer}, not the patched copy in {copy}")
+    return {cell: (out / f"{cell}.lef").read_text() for cell in library.CELLS}
+
+
+def test_swapped_directions_are_found(tmp_path):
+    lefs = patched_writer_lef(tmp_path, "lef_direction_swapped.patch")
+    swapped = {"I": "OUTPUT", "O": "INPUT"}
+    found = []
+    for cell in library.CELLS:
+        kinds, _ = read_pininfo(schematic(cell), cell)
+        expected = [f"{cell} pin {pin}: LEF DIRECTION {swapped[kind]}, schematic {KIND[kind]}"
+                    for pin, kind in kinds.items() if kind in swapped]
+        problems = direction_problems(cell, lefs[cell], schematic(cell))
+        assert problems == expected
+        found += problems
+    assert "agcell7__inv_1 pin A: LEF DIRECTION OUTPUT, schematic input" in found
+
+
+def test_dropped_obstructions_are_found(tmp_path, built):
+    lefs = patched_writer_lef(tmp_path, "lef_obs_dropped.patch")
+    for cell in library.CELLS:
+        assert not re.search(r"^\s*OBS$", lefs[cell], re.M)
+        _, gds = built.views(cell)
+        problems = obstruction_problems(cell, lefs[cell], gds)
+        bare_li1 = f"{cell} li1: metal under no PIN or OBS"
+        assert any(problem.startswith(bare_li1) for problem in problems), problems
+
+
+# REFUSALS OF THE CHECKS
+
+def test_netlist_without_pininfo_is_refused():
+    cell = "agcell7__inv_1"
+    netlist = re.sub(r"^\*\.PININFO.*\n", "", schematic(cell), flags=re.M)
+    assert netlist != schematic(cell)
+    assert direction_problems(cell, written(cell), netlist) == [f"{cell}: netlist has no *.PININFO line"]
+
+
+def test_lef_without_a_pin_is_refused(built):
+    cell = "agcell7__inv_1"
+    lef_text, gds = built.views(cell)
+    missing = re.sub(r"^  PIN VPB\n.*?^  END VPB\n", "", lef_text, flags=re.M | re.S)
+    assert missing != lef_text
+    problems = direction_problems(cell, missing, schematic(cell))
+    assert problems == [f"{cell} pin VPB: LEF has no PIN, schematic inout"]
+    problems = pin_shape_problems(cell, missing, gds)
+    assert problems == [f"{cell} pin VPB nwell: LEF has no rectangle, "
+                        f"layout has pin shapes within (0, 1.04) to (1.38, 2.57) um"]
+
+
+def test_renamed_pin_is_refused():
+    cell = "agcell7__inv_1"
+    renamed = written(cell).replace("  PIN A\n", "  PIN B\n").replace("  END A\n", "  END B\n")
+    assert direction_problems(cell, renamed, schematic(cell)) == [
+        f"{cell} pin A: LEF has no PIN, schematic input",
+        f"{cell} pin B: LEF PIN, schematic has no such pin",
+    ]
+
+
+def test_wrong_use_is_found():
+    cell = "agcell7__inv_1"
+    text = written(cell)
+    power = "  PIN VPB\n    DIRECTION INOUT ;\n    USE POWER ;"
+    grounded = text.replace(power, power.replace("POWER", "GROUND"))
+    assert grounded != text
+    assert direction_problems(cell, grounded, schematic(cell)) == [
+        f"{cell} pin VPB: LEF USE GROUND, schematic inout needs USE POWER"]
+
+
+def test_unread_lef_is_refused():
+    cell = "agcell7__inv_1"
+    text = written(cell)
+    garbled = text.replace("    USE SIGNAL ;\n", "    USE SIGNAL\n", 1)
+    problems = direction_problems(cell, garbled, schematic(cell))
+    assert any(problem.endswith("not understood: 'USE SIGNAL'") for problem in problems)
+    truncated = text[:text.index("  OBS\n")]
+    assert f"{cell}: LEF stops before END LIBRARY" in direction_problems(cell, truncated, schematic(cell))
+
+
+def test_missing_gds_is_refused(tmp_path):
+    cell = "agcell7__inv_1"
+    gds = tmp_path / "none.gds"
+    for check in (obstruction_problems, pin_shape_problems):
+        assert check(cell, written(cell), gds) == [f"{cell}: no GDS at {gds}"]
+
+
+def test_shrunk_pin_is_found(built):
+    cell = "agcell7__inv_1"
+    lef_text, gds = built.views(cell)
+    shrunk = lef_text.replace("RECT 0.145 0.765 0.605 1.105 ;", "RECT 0.145 0.765 0.545 1.105 ;")
+    assert shrunk != lef_text
+    within = "within (0.545, 0.765) to (0.605, 1.105) um"
+    assert pin_shape_problems(cell, shrunk, gds) == [
+        f"{cell} pin A li1: LEF rectangles differ from the layout's pin shapes {within}"]
+    assert obstruction_problems(cell, shrunk, gds) == [f"{cell} li1: metal under no PIN or OBS {within}"]

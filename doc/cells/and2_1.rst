@@ -70,7 +70,8 @@ Layout
 
 The cell is 5 sites, 2.30 wide, described in layout/agcell7__and2_1.py.
 Lengths are in um, with x and y measured from the cell's lower left corner.
-Three gates and four terminals share one n diffusion and one p diffusion.
+Three gates and four terminals share one n diffusion and one stepped p
+diffusion.
 
 .. list-table::
    :header-rows: 1
@@ -92,38 +93,45 @@ Three gates and four terminals share one n diffusion and one p diffusion.
    * - 1.15
      - gate B
      - on a vertical li1 track
-   * - 1.38
+   * - 1.38, 1.425
      - supply terminal
-     - one ndiffc to VGND, one pdiffc to VPWR
-   * - 1.625
+     - one ndiffc to VGND at 1.38, two pdiffc to VPWR at 1.425
+   * - 1.635
      - output gate, nand
      - between the vertical li1 tracks
-   * - 1.84
+   * - 1.925
      - output terminal X
-     - one ndiffc, one pdiffc
+     - one ndiffc, two pdiffc
 
 Diffusion.
 
-- The n diffusion runs unbroken from x = 0.335 to 1.965, 0.43 tall from
+- The n diffusion runs unbroken from x = 0.335 to 2.05, 0.43 tall from
   y = 0.235.
 - The p diffusion is 0.43 tall (y = 1.715 to 2.145) under the nand pfets,
   from x = 0.335 to 1.30, and 0.86 tall (y = 1.285 to 2.145) from 1.30 to
-  1.965 under the output pfet.
-- The step at x = 1.30 lies 0.075 from the B gate's poly (poly.4) and 0.25
-  from the output gate's poly (poly.7). That is why the output gate sits at
-  1.625 and not on a vertical li1 track.
+  2.05 under the output pfet.
+- The step at x = 1.30 lies 0.075 from the B gate's poly (poly.4) and 0.26
+  from the output gate's poly (poly.7).
+- The VPWR pdiffc of the output pfet sit at x = 1.425, wholly in the wide
+  diffusion and 0.04 inside the step, so that two of them fit the 0.86 band.
+  The output gate sits at 1.635, 0.05 beyond them (licon.11), off the li1
+  track.
 
 Contacts and routing, all in li1.
 
-- The gate contacts lie in the contact row at y = 0.94, A at x = 0.71, B at
+- The gate contacts lie in the contact row at y = 0.94, A at x = 0.68, B at
   x = 1.19 and the output gate at x = 1.675.
 - Supply contacts sit at the rail end of their band (VGND at the bottom, VPWR
   at the top), each with a li1 strap to its rail.
 - nand leaves its n contact at x = 0.46 by a strap on the left side
-  (x = 0.265 to 0.435) and runs across the cell at y = 1.275 to 1.445, above
-  the input pads, to the output gate's contact. The p contact at x = 0.92
+  (x = 0.175 to 0.345) and runs across the cell at y = 1.195 to 1.365, above
+  the input pins, to the output gate's contact. The p contact at x = 0.92
   drops onto the run.
-- X joins its n and p contacts to a vertical strap at x = 1.985 to 2.155.
+- The input pins cover their gate contacts with the li.5 margin across the
+  column, so their tops stay at y = 1.025 and the run clears them by 0.17.
+  The run then passes 0.21 under the output pfet's VPWR contacts.
+- X covers its contacts across the column (x = 1.76 to 2.09) and joins them
+  to a vertical strap at x = 1.985 to 2.155.
 - There is no met1 besides the rails.
 
 Pins
@@ -134,20 +142,22 @@ Pins
    :widths: 10 40 50
 
    * - Pin
-     - li1 box (x0, y0, x1, y1)
+     - li1 boxes (x0, y0, x1, y1)
      - Track crossings (x, y)
    * - A
-     - 0.605, 0.765, 0.795, 1.105
+     - 0.515, 0.765, 0.845, 1.025
      - (0.69, 0.85), track 3
    * - B
-     - 1.065, 0.765, 1.275, 1.105
+     - 1.025, 0.765, 1.355, 1.025
      - (1.15, 0.85), track 3
    * - X
-     - 1.985, 0.365, 2.155, 2.095
+     - 1.985, 0.365, 2.155, 2.085, the strap; 1.76, 0.365, 2.09, 0.535 and
+       1.76, 1.575, 2.09, 2.085, the arms
      - x = 2.07 on tracks 2 to 6 (y = 0.51, 0.85, 1.19, 1.53, 1.87)
 
-The LEF gives X as three rectangles, the strap and the two arms that reach
-the n and p contacts.
+All three X boxes are labelled, so the LEF pin equals the layout's pin
+shapes. ``python3 -m agcell7.access`` finds a free crossing for each pin and
+all five met1 tracks free across the cell.
 
 Area
 ----
@@ -182,9 +192,12 @@ inputs. It runs on the extracted netlists from signoff. Delays are 50% to
 50%. Rise is X rising after A rises, and fall is X falling after A falls.
 
 The figures come from ``signoff sim signoff/agcell7.toml sizing``, run on
-2026-12-19 at commit 6577df1, which added benches/sizing.sp. Every
-``signoff run`` of ``make test`` in CI prints the same rows (and2_1_rise and
-and2_1_fall), as stretch rows that gate nothing.
+2026-12-19 at commit 1bac003, which gave the output pfet its second
+contacts. Every ``signoff run`` of ``make test`` in CI prints the same rows
+(and2_1_rise and and2_1_fall), as stretch rows that gate nothing. The first
+drawing gave 128.7 ps rise and 143.8 ps fall at tt_025C_1v80 on the same
+bench at commit 6577df1, so both edges are about 1 ps slower. The X
+terminal now lies 0.085 further from its gate, which lengthens its drain.
 
 .. list-table::
    :header-rows: 1
@@ -194,17 +207,17 @@ and2_1_fall), as stretch rows that gate nothing.
      - Rise, ps
      - Fall, ps
    * - tt_025C_1v80
-     - 128.7
-     - 143.8
+     - 129.7
+     - 144.9
    * - ss_100C_1v60
-     - 186.9
-     - 211.3
+     - 188.6
+     - 213.2
    * - ss_n40C_1v60
-     - 192.3
-     - 221.8
+     - 193.9
+     - 224.0
    * - ff_n40C_1v95
-     - 101.7
-     - 107.5
+     - 102.4
+     - 108.3
 
 We keep the 2:1 sizes as the library's rule. The characterisation of issue 3
 will show the full tables.

@@ -22,10 +22,12 @@ Run them from the repository's root on a machine of the project's kind. Both ins
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: netlists, layouts, GDS and LEF of every cell into build/, the tap's own tie check, then `signoff run signoff/agcell7.toml` and the pending list |
+| `make` | the main job: netlists, layouts, GDS and LEF of every cell into build/, the tap's own tie check and our pin-access check, then `signoff run signoff/agcell7.toml` and the pending list |
 | `make test` | the same, with the pytest tests before sign-off; CI runs this through `.ci/run` |
 
-Each stage prints its wall time and its run counts. `make update` copies the netlists and LEF just built over the committed ones in netlist/ and lef/, and signoff's `rebuilt` check holds the two equal. `make lock` copies the locked specification from the shared folder.
+Each stage prints its wall time and its run counts. `make update` copies the netlists and LEF just built over the committed ones in netlist/ and lef/, and signoff's `rebuilt` check holds the two equal.
+
+The locked specification, signoff/agcell7.limits.toml, is a copy of the one in ../shared/lock. `make lock` copies it again with cp after the lock changes, and `signoff run` compares the locked files with ../shared/lock wherever that folder exists. CI never names the shared folder.
 
 ## Sign-off
 
@@ -37,7 +39,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 | Folder | Contents |
 |---|---|
-| agcell7/ | template, rules, layout writer, netlister, LEF writer, marker and tie checks |
+| agcell7/ | template, rules, layout writer, netlister, LEF writer, marker, tie and pin-access checks |
 | cells/CELL/ | xschem schematic and symbol |
 | layout/ | one Python description per cell |
 | netlist/, lef/ | committed views, generated |
