@@ -11,8 +11,8 @@ Stage times
 -----------
 
 The figures below come from one run of ``.ci/run`` in a clean clone of
-commit 604fd2b on 2026-12-19, on an 8-core machine with ``WORKERS=2``. The
-plan budgets 60 minutes on 2 cores and plans for 45.
+commit b9d97c9 on 2026-12-19, started with HOME unset, on an 8-core machine with
+``WORKERS=2``. The plan budgets 60 minutes on 2 cores and plans for 45.
 
 .. list-table::
    :header-rows: 1
@@ -22,31 +22,39 @@ plan budgets 60 minutes on 2 cores and plans for 45.
      - Wall time
      - Runs
    * - install
-     - 8 s
+     - 5 s
      - apt-get and pip, all packages already present
    * - views
      - 3 s
      - 8 xschem runs, 8 layouts, 8 Magic GDS runs, 8 marker checks, 9 LEF
    * - pytest
-     - 4 s
-     - 59 tests passed
+     - 14 s
+     - 126 tests passed
    * - ties
-     - 1 s
+     - 0 s
      - 1 Magic extraction and 1 ngspice run of the tap
+   * - access
+     - 1 s
+     - 8 cell LEF files, 7 signal pins each with a free crossing, 5 of 5
+       met1 tracks free in every cell
    * - signoff
-     - 12 s
+     - 19 s
      - ``signoff run signoff/agcell7.toml`` whole, ending SIGNOFF OPEN
    * - total
-     - 34 s
+     - 51 s
      -
+
+In the clean clone the lock check reads "not applicable", because no
+../shared/lock lies beside the clone. In the working copy beside the shared
+folder it passes.
 
 signoff's own run time
 ----------------------
 
-Within its 12 s stage, signoff ran its checks side by side. The slowest,
+Within its 19 s stage, signoff ran its checks side by side. The slowest,
 from the seconds of each check in build/signoff/agcell7/report.json of the
-same run, were abutment (5.7 s), faults (5.3 s, two planted faults), drc
-(5.1 s) and spec (3.2 s, four corners of three benches). The plan had left
+same run, were abutment (9.1 s), drc (8.6 s), faults (8.6 s, four planted
+faults) and spec (4.1 s, four corners of three benches). The plan had left
 22 minutes for signoff; with eight cells it needs well under one.
 
 Abutment junctions
@@ -58,9 +66,10 @@ each cell meets itself and a sample of the others. The rows are the flat
 array in build/signoff/agcell7/abutment/placed.gds, which holds 347 cell
 outlines (prBoundary). Sorting them by width and by whether tap or poly lies
 inside gives 192 tap_1, 21 fill_1, 21 fill_2, 22 inv_1, 21 fill_4, 24 buf_2,
-23 and2_1 and 23 fill_8, so all eight cells stand in those rows. The report gives the count of side-by-side junctions
-but not the list, and we have not taken the pairs apart from the array, so
-this note does not say which pairs and flips the 136 are.
+23 and2_1 and 23 fill_8, so all eight cells stand in those rows. The report
+gives the count of side-by-side junctions but not the list, and we have not
+taken the pairs apart from the array, so this note does not say which pairs
+and flips the 136 are.
 
 The plan counts 14 x 14 x 4 = 784 junctions for its 14 row cells, over the
 500 that an ordinary run checks, so from then on only a ``--release`` run

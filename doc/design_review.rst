@@ -174,7 +174,7 @@ Findings R1 to R15
 Second round
 ------------
 
-The second round reviewed the restored SERF cell, the flow and the
+The second round of review took up the restored SERF cell, the flow and the
 specification. Its rows S5, S6 and S9 are now locked rows of the
 specification, copied into signoff/agcell7.limits.toml. None of the cells
 concerned is built yet, so each answer is a rule we carry into the issue

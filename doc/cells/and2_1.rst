@@ -163,7 +163,7 @@ Area
 ----
 
 Our area is the area_um2 figure of signoff's lvs check in the clean-clone CI
-run of commit 604fd2b (doc/ci.rst), which equals the LEF
+run of commit b9d97c9 (doc/ci.rst), which equals the LEF
 width times 2.38. The kit's is its LEF width times 2.72.
 
 .. list-table::

@@ -166,15 +166,15 @@ pin-access check refuses it.
 ``python3 -m agcell7.access`` reads each cell's LEF and asks, for every
 signal pin, for one li1 track crossing where an mcon and its 0.23 x 0.29
 met1 landing keep m1.2 from all other metal, and for three of met1 tracks 2
-to 6 free across the cell. On the clean-clone CI run of doc/ci.rst it passed
-every cell, with all five tracks free over buf_2.
+to 6 free across the cell. In the clean-clone CI run of commit b9d97c9
+(doc/ci.rst) it passed every cell, with all five tracks free over buf_2.
 
 Area
 ----
 
 Our area is the area_um2 figure of signoff's lvs check in the clean-clone CI
-run named in doc/ci.rst, which equals the LEF width times 2.38. The kit's is
-its LEF width times 2.72.
+run of commit b9d97c9 (doc/ci.rst), which equals the LEF width times 2.38.
+The kit's is its LEF width times 2.72.
 
 .. list-table::
    :header-rows: 1

@@ -55,7 +55,7 @@ Area
 ----
 
 Our area is the area_um2 figure of signoff's lvs check in the clean-clone CI
-run of commit 604fd2b (doc/ci.rst), which equals the LEF
+run of commit b9d97c9 (doc/ci.rst), which equals the LEF
 width times 2.38. The kit's is its LEF width times 2.72, and its fillers
 have the same widths as ours.
 
@@ -133,7 +133,7 @@ runs it at all four corners.
      - 0 nA
 
 The result is 0 nA at every corner in the clean-clone CI run of commit
-604fd2b (doc/ci.rst).
+b9d97c9 (doc/ci.rst).
 
 The planted fault fill_rails_shorted (tests/faults/fill_rails_shorted.patch)
 adds a li1 strap across fill_1. In the same run signoff's faults check

@@ -66,7 +66,7 @@ Area
 ----
 
 Our area is the area_um2 figure of signoff's lvs check in the clean-clone CI
-run of commit 604fd2b (doc/ci.rst), which equals the LEF
+run of commit b9d97c9 (doc/ci.rst), which equals the LEF
 width times 2.38. The kit's is its LEF width times 2.72.
 
 .. list-table::
@@ -99,7 +99,7 @@ between VNB and VGND, so the deck cannot see the ties.
 ``python3 -m agcell7.ties`` stands in for them. It extracts the tap with
 Magic writing shorted ports as zero-ohm resistors and runs the same deck.
 The figures below are those it printed in the clean-clone CI run of commit
-604fd2b (doc/ci.rst).
+b9d97c9 (doc/ci.rst).
 
 .. list-table::
    :header-rows: 1
