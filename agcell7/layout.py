@@ -67,9 +67,9 @@ class Cell:
 
     def properties(self):
         def band(*edges):
-            return " ".join(f"0 {low // 5} {self.width // 5} {high // 5}" for low, high in edges)
+            return property_boxes([(0, low, self.width, high) for low, high in edges])
 
-        box = f"0 0 {self.width // 5} {self.height // 5}"
+        box = property_boxes([(0, 0, self.width, self.height)])
         bottom = -t.IMPLANT_OVERHANG
         top = self.height + t.IMPLANT_OVERHANG
         if self.well_tap:
@@ -81,7 +81,7 @@ class Cell:
         else:
             nsdm = band((bottom, t.IMPLANT_Y))
             psdm = band((t.IMPLANT_Y, top))
-        extra = [(f"MASKHINTS_{layer}", band_boxes(boxes)) for layer, boxes in sorted(self.hints.items())]
+        extra = [(f"MASKHINTS_{layer}", property_boxes(boxes)) for layer, boxes in sorted(self.hints.items())]
         return [
             ("FIXED_BBOX", box),
             ("MASKHINTS_STDCELL", box),
@@ -237,5 +237,6 @@ class Cell:
         return [s.box for s in self.shapes if s.layer == layer and (net is None or s.net == net)]
 
 
-def band_boxes(boxes):
+def property_boxes(boxes):
+    """Boxes in nm as a Magic property value, in Magic units."""
     return " ".join(" ".join(str(to_units(v)) for v in box) for box in boxes)

@@ -90,7 +90,7 @@ def pin_lines(cell, port):
         boxes = cell.boxes("li1", port)
         labelled = [label.box for label in cell.labels if label.text == port]
         if merged(boxes) != merged(labelled):
-            raise LayoutError(f"{cell.name}: pin {port} has li1 outside its labelled boxes")
+            raise LayoutError(f"{cell.name}: pin {port} li1 differs from its labelled boxes")
     if not boxes:
         raise LayoutError(f"{cell.name}: pin {port} has no {layer} shape")
     return [

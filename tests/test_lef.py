@@ -64,6 +64,13 @@ def test_pin_without_li1_refused():
         lef.cell_lef(cell, "case")
 
 
+def test_unlabelled_pin_li1_refused():
+    cell = library.load(REPOSITORY, "agcell7__inv_1")
+    cell.li((1235, 1020, 1295, 1190), "Y")
+    with pytest.raises(LayoutError, match="agcell7__inv_1: pin Y li1 differs from its labelled boxes"):
+        lef.cell_lef(cell, "case")
+
+
 # INVERTER AND SITE
 
 def test_inverter_lef(tmp_path):
