@@ -36,7 +36,7 @@ def build():
     n_band = (t.NDIFF_BOTTOM + 60, t.NDIFF_BOTTOM + WN - 60)
     p_bottom = t.PDIFF_TOP - WP
     narrow_band = (p_bottom + 60, p_bottom + WP_INPUT - 60)
-    p_band = (t.PDIFF_TOP - WP + 60, t.PDIFF_TOP - 60)
+    p_band = (p_bottom + 60, t.PDIFF_TOP - 60)
     left, right = NB_X - 125, SUPPLY_RIGHT_X + 125
     output_gates = [(GATE_B_LEFT_X, "nb"), (GATE_B_RIGHT_X, "nb")]
 
