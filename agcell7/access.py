@@ -44,8 +44,12 @@ class Shape:
 class Pin:
     name: str
     line: int
+    direction: str = None
     use: str = None
     shapes: list = field(default_factory=list)
+
+    def rects(self, layer):
+        return [s.box for s in self.shapes if s.layer == layer]
 
 
 @dataclass
@@ -140,7 +144,9 @@ class Reader:
             text = path.read_text()
         except (OSError, UnicodeDecodeError) as error:
             raise AccessError(f"{self.path}: unreadable ({error})") from None
+        return self.parse(text)
 
+    def parse(self, text):
         for self.number, raw in enumerate(text.splitlines(), 1):
             self.line = raw.strip()
             if not self.line or self.line.startswith("#"):
@@ -278,8 +284,12 @@ class Reader:
     def in_pin(self, keyword, words):
         pin = self.pin
         if keyword == "DIRECTION":
-            if self.fields(words, 3)[0] not in DIRECTIONS:
+            direction = self.fields(words, 3)[0]
+            if direction not in DIRECTIONS:
                 self.fail(f"DIRECTION takes one of {' '.join(DIRECTIONS)}")
+            if pin.direction is not None:
+                self.fail("second DIRECTION")
+            pin.direction = direction
         elif keyword == "USE":
             use = self.fields(words, 3)[0]
             if use not in USES:
@@ -327,6 +337,11 @@ class Reader:
 def read_lef(path):
     """The macros of one cell LEF; anything the reader does not know raises AccessError."""
     return Reader(path).read()
+
+
+def parse_lef(text, name):
+    """The macros of LEF text, with errors named after name."""
+    return Reader(name).parse(text)
 
 
 # CHECKS

@@ -3,14 +3,13 @@ import re
 import shutil
 import subprocess
 import sys
-from dataclasses import dataclass, field
-from decimal import Decimal
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from agcell7 import lef, library, views
+from agcell7 import access, lef, library, views
 from agcell7.layout import Cell
 from agcell7.magic import LayoutError
 
@@ -98,98 +97,23 @@ PIN_SHAPE = {"li1": (67, 16), "met1": (68, 16), "nwell": (64, 16), "pwell": (122
 # Magic writes the pwell pin shape on 122/16 but its label on 64/59.
 PIN_LABEL = {"li1": (67, 5), "met1": (68, 5), "nwell": (64, 5), "pwell": (64, 59)}
 
-NUMBER = r"-?\d+(?:\.\d+)?"
-HEADER_LINE = re.compile(r"(VERSION|BUSBITCHARS|DIVIDERCHAR) [^;]+ ;")
-MACRO_LINE = re.compile(r"(CLASS|FOREIGN|ORIGIN|SIZE|SYMMETRY|SITE) [^;]+ ;")
-DIRECTION_LINE = re.compile(r"DIRECTION (\S+) ;")
-USE_LINE = re.compile(r"USE (\S+) ;")
-LAYER_LINE = re.compile(r"LAYER (\S+) ;")
-RECT_LINE = re.compile(rf"RECT ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER}) ;")
 
 
 # LEF READER
 
-@dataclass
-class Pin:
-    direction: str = "missing"
-    use: str = "missing"
-    rects: dict = field(default_factory=dict)  # layer: [(x0, y0, x1, y1) in nm]
-
-
-@dataclass
-class Macro:
-    name: str
-    pins: dict = field(default_factory=dict)
-    obstructions: dict = field(default_factory=dict)  # layer: [(x0, y0, x1, y1) in nm]
-
-
-def nanometres(values):
-    box = tuple(Decimal(value) * 1000 for value in values)
-    if any(v != v.to_integral_value() for v in box):
-        return None
-    return tuple(int(v) for v in box)
-
-
 def read_lef(text, cell):
-    """The macro of a one-cell LEF, with a problem for every line not understood."""
-    problems = []
-    macro = pin = pin_name = layer = None
-    state = "library"
-    for number, line in enumerate(text.splitlines(), start=1):
-        line = line.strip()
-        if not line or line.startswith("#"):
-            continue
-        words = line.split()
-        rect = RECT_LINE.fullmatch(line)
+    """The macro of a one-cell LEF, read by the project's strict reader, or the problem."""
+    try:
+        macros = access.parse_lef(text, f"{cell} LEF")
+    except access.AccessError as error:
+        return None, [str(error)]
+    if [macro.name for macro in macros] != [cell]:
+        return None, [f"{cell}: LEF holds MACRO {' '.join(macro.name for macro in macros)}"]
+    return macros[0], []
 
-        if state == "library" and HEADER_LINE.fullmatch(line):
-            pass
-        elif state == "library" and words[0] == "MACRO" and len(words) == 2:
-            macro = Macro(words[1])
-            state = "macro"
-        elif state == "macro" and MACRO_LINE.fullmatch(line):
-            pass
-        elif state == "macro" and words[0] == "PIN" and len(words) == 2:
-            pin_name = words[1]
-            if pin_name in macro.pins:
-                problems.append(f"{cell}: LEF line {number} repeats PIN {pin_name}")
-            pin = macro.pins.setdefault(pin_name, Pin())
-            state = "pin"
-        elif state == "pin" and DIRECTION_LINE.fullmatch(line):
-            pin.direction = words[1]
-        elif state == "pin" and USE_LINE.fullmatch(line):
-            pin.use = words[1]
-        elif state == "pin" and line == "PORT":
-            layer = None
-            state = "port"
-        elif state == "port" and line == "END":
-            state = "pin"
-        elif state == "pin" and words == ["END", pin_name]:
-            state = "macro"
-        elif state == "macro" and line == "OBS":
-            layer = None
-            state = "obs"
-        elif state == "obs" and line == "END":
-            state = "macro"
-        elif state in ("port", "obs") and LAYER_LINE.fullmatch(line):
-            layer = words[1]
-        elif state in ("port", "obs") and layer and rect and nanometres(rect.groups()):
-            shapes = pin.rects if state == "port" else macro.obstructions
-            shapes.setdefault(layer, []).append(nanometres(rect.groups()))
-        elif state == "macro" and words == ["END", macro.name]:
-            state = "closed"
-        elif state == "closed" and line == "END LIBRARY":
-            state = "done"
-        else:
-            problems.append(f"{cell}: LEF line {number} not understood: {line!r}")
 
-    if macro is None:
-        problems.append(f"{cell}: LEF has no MACRO")
-    elif macro.name != cell:
-        problems.append(f"{cell}: LEF holds MACRO {macro.name}")
-    elif state != "done":
-        problems.append(f"{cell}: LEF stops before END LIBRARY")
-    return macro, problems
+def obstruction_rects(macro, layer):
+    return [shape.box for shape in macro.obstructions if shape.layer == layer]
 
 
 def boxes_region(boxes):
@@ -299,8 +223,8 @@ def obstruction_problems(cell, lef_text, gds_path):
         if metal.is_empty():
             problems.append(f"{cell} {layer}: GDS has no {drawing[0]}/{drawing[1]} drawing")
             continue
-        pins = boxes_region(box for pin in macro.pins.values() for box in pin.rects.get(layer, []))
-        obstructions = boxes_region(macro.obstructions.get(layer, []))
+        pins = boxes_region(box for pin in macro.pins.values() for box in pin.rects(layer))
+        obstructions = boxes_region(obstruction_rects(macro, layer))
         bare = metal - pins - obstructions
         if not bare.is_empty():
             problems.append(f"{cell} {layer}: metal under no PIN or OBS within {microns(bare.bbox())}")
@@ -342,8 +266,8 @@ def pin_shape_problems(cell, lef_text, gds_path):
     # LEF AGAINST LAYOUT
     written = {}
     for name, pin in macro.pins.items():
-        for layer, boxes in pin.rects.items():
-            written[(name, layer)] = boxes_region(boxes)
+        for shape in pin.shapes:
+            written.setdefault((name, shape.layer), db.Region()).insert(db.Box(*shape.box))
     for name, layer in sorted(drawn.keys() | written.keys()):
         layout_pin = drawn.get((name, layer), db.Region())
         lef_pin = written.get((name, layer), db.Region())
@@ -528,9 +452,10 @@ def test_unread_lef_is_refused():
     text = written(cell)
     garbled = text.replace("    USE SIGNAL ;\n", "    USE SIGNAL\n", 1)
     problems = direction_problems(cell, garbled, schematic(cell))
-    assert any(problem.endswith("not understood: 'USE SIGNAL'") for problem in problems)
+    assert problems == [f"{cell} LEF:14: USE takes 1 field and ;: USE SIGNAL"]
     truncated = text[:text.index("  OBS\n")]
-    assert f"{cell}: LEF stops before END LIBRARY" in direction_problems(cell, truncated, schematic(cell))
+    assert direction_problems(cell, truncated, schematic(cell)) == [
+        f"{cell} LEF: ends in MACRO {cell} without its END"]
 
 
 def test_missing_gds_is_refused(tmp_path):
