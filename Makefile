@@ -6,11 +6,13 @@ CONFIG := signoff/agcell7.toml
 # Each stage prints its wall time after its own counts.
 STAGE = @start=$$(date +%s); $(2) || exit 1; echo "stage $(1): $$(( $$(date +%s) - start )) s"
 
-.PHONY: all test setup views ties access pytest signoff pending update lock clean
+LOGIC_CELLS := agcell7__inv_1 agcell7__and2_1 agcell7__buf_2
 
-all: setup views ties access signoff pending
+.PHONY: all test setup views ties access extract characterise models pytest signoff pending update lock clean
 
-test: setup views pytest ties access signoff pending
+all: setup views ties access models signoff pending
+
+test: setup views ties access models pytest signoff pending
 
 setup:
 	@command -v patch > /dev/null || (apt-get update -qq && apt-get install -y -qq patch > /dev/null)
@@ -25,6 +27,16 @@ ties: views
 access: views
 	$(call STAGE,access,$(PYTHON) -m agcell7.access)
 
+extract: views
+	$(call STAGE,extract,signoff extract $(CONFIG) $(LOGIC_CELLS))
+
+characterise: extract
+	$(call STAGE,characterise,$(PYTHON) -m agcell7.characterise --workers $(WORKERS) $(LOGIC_CELLS))
+
+# Liberty of every corner, then the Verilog models, whose delays come from the typical Liberty.
+models: characterise
+	$(call STAGE,models,$(PYTHON) -m agcell7.liberty $(LOGIC_CELLS) && $(PYTHON) -m agcell7.verilog --lib build/lib/agcell7_tt_025C_1v80.lib)
+
 pytest:
 	$(call STAGE,pytest,$(PYTHON) -m pytest -q -p no:cacheprovider)
 
@@ -36,7 +48,7 @@ pending:
 	@echo "signoff/pending: $$(grep -c '^agcell7:' signoff/pending) open rows"
 	@grep '^agcell7:' signoff/pending
 
-update: views
+update: views models
 	$(PYTHON) -m agcell7 update
 
 # The locked pending file is the list signoff's lock check allows, not ours.

@@ -7,7 +7,7 @@ from pathlib import Path
 from agcell7 import library, netlist, views
 from agcell7.magic import LayoutError
 
-VIEWS = (("netlist", "*.spice"), ("lef", "*.lef"))
+VIEWS = (("netlist", "*.spice"), ("lef", "*.lef"), ("lib", "*.lib"), ("verilog", "*.v"))
 
 
 def build(arguments):
@@ -46,7 +46,7 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=2)
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("views", help="netlists, layouts, GDS and LEF of every cell into build/")
-    commands.add_parser("update", help="copy the built netlists and LEF over the committed ones")
+    commands.add_parser("update", help="copy the built netlists, LEF, Liberty and Verilog over the committed ones")
     arguments = parser.parse_args(argv)
     action = {"views": build, "update": update}[arguments.command]
     try:

@@ -8,6 +8,23 @@ ROW_CELLS = ["inv_1", "and2_1", "buf_2"]
 PHYSICAL_CELLS = ["tap_1", "fill_1", "fill_2", "fill_4", "fill_8"]
 CELLS = [PREFIX + name for name in ROW_CELLS + PHYSICAL_CELLS]
 
+# Output functions in Liberty syntax
+FUNCTIONS = {
+    "inv_1": {"Y": "!A"},
+    "and2_1": {"X": "A&B"},
+    "buf_2": {"X": "A"},
+}
+LOGIC_CELLS = [PREFIX + name for name in FUNCTIONS]
+
+
+def short_name(cell):
+    return cell[len(PREFIX):] if cell.startswith(PREFIX) else cell
+
+
+def drive(cell):
+    """The drive is the number after the last underscore: buf_2 is 2."""
+    return int(short_name(cell).rsplit("_", 1)[1])
+
 
 def description_path(root, cell):
     return Path(root) / "layout" / f"{cell}.py"

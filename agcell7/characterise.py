@@ -1,0 +1,694 @@
+import argparse
+import json
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from agcell7 import functions, library, netlist, spice
+from agcell7.spice import SimulationError
+
+CONFIG = "signoff/agcell7.toml"
+EXTRACTED = "build/extracted/{cell}.spice"
+SCHEMATIC = "netlist/{cell}.spice"
+OUT = "build/characterisation"
+
+# GRID
+SLEWS_NS = (0.01, 0.023, 0.053, 0.122, 0.28, 0.65, 1.5)
+LOADS_PF = (0.0005, 0.0012, 0.0029, 0.007, 0.0168, 0.0404, 0.097)  # per unit of drive
+SCREEN_POINTS = ((0, 0), (3, 3), (6, 6))
+CAPACITANCE_POINT = (3, 3)
+
+# THRESHOLDS
+DELAY_SHARE = 0.5
+SLEW_LOWER = 0.2
+SLEW_UPPER = 0.8
+
+# TRANSIENT
+STEPS_PER_EDGE = 200
+OUTPUT_EDGE_NS_PER_PF = 5.0  # per unit of drive, below any corner's output edge
+START_NS = 0.1
+SETTLE_NS = 0.3
+SETTLE_NS_PER_PF = 100.0  # per unit of drive, generous for ss_n40C_1v60
+SETTLED_SHARE = 0.02
+
+QUANTITIES = "dsqchv"
+SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
+
+
+class CharacterisationError(Exception):
+    pass
+
+
+# WAVEFORM
+
+@dataclass(frozen=True)
+class Waveform:
+    points: tuple  # (time, share of swing), time in any unit
+
+    def __post_init__(self):
+        times = [t for t, _ in self.points]
+        shares = [v for _, v in self.points]
+        if len(self.points) < 2 or shares[0] != 0 or shares[-1] != 1:
+            raise CharacterisationError(f"waveform {self.points}: must run from share 0 to share 1")
+        if any(b <= a for a, b in zip(times, times[1:])) or any(b < a for a, b in zip(shares, shares[1:])):
+            raise CharacterisationError(f"waveform {self.points}: times must rise and shares must not fall")
+
+    def crossing(self, share):
+        for (t0, v0), (t1, v1) in zip(self.points, self.points[1:]):
+            if v0 <= share <= v1 and v1 > v0:
+                return t0 + (share - v0) * (t1 - t0) / (v1 - v0)
+        raise CharacterisationError(f"waveform never reaches {share}")
+
+    def scale(self, lower=SLEW_LOWER, upper=SLEW_UPPER):
+        """Factors of the slew at which each point lies, the edge starting at 0."""
+        span = self.crossing(upper) - self.crossing(lower)
+        start = self.points[0][0]
+        return [((t - start) / span, v) for t, v in self.points]
+
+    def crossing_factor(self, share):
+        """Where the edge crosses share, as a factor of the slew from its start."""
+        span = self.crossing(SLEW_UPPER) - self.crossing(SLEW_LOWER)
+        return (self.crossing(share) - self.points[0][0]) / span
+
+    def duration(self, slew):
+        return self.scale()[-1][0] * slew
+
+
+WAVEFORM_SHARES = (0.02, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.98)
+WAVEFORM_SETTLE_NS = 2.0
+WAVEFORM_STEPS = 400
+
+
+def waveform_deck(corner, inv):
+    """inv_1 driving inv_1, which drives four inv_1 inputs, from a ramp of each grid slew.
+
+    The middle inv_1's output is read.
+    """
+    vdd = corner.vdd
+    cell = library.PREFIX + "inv_1"
+    lines = [f"* inv_1 edges for the library waveform at {corner.name}"] + spice.header(corner)
+    lines += [f".include {Path(inv).resolve()}", "vpwr vpwr 0 {vdd}", "vgnd vgnd 0 0",
+              ".param ramp=0.1n t1=0.2n t2=2.5n",
+              "vin a 0 pwl(0 0 {t1} 0 {t1+ramp} {vdd} {t2} {vdd} {t2+ramp} 0)",
+              f"xdriver a b vgnd vgnd vpwr vpwr {cell}",
+              f"xcell b y vgnd vgnd vpwr vpwr {cell}"]
+    lines += [f"xload{k} y load{k} vgnd vgnd vpwr vpwr {cell}" for k in range(4)]
+    lines.append(".control")
+    for i, slew in enumerate(SLEWS_NS):
+        ramp = slew / (SLEW_UPPER - SLEW_LOWER)
+        t1 = 0.2
+        t2 = t1 + ramp + WAVEFORM_SETTLE_NS
+        stop = t2 + ramp + WAVEFORM_SETTLE_NS
+        step = max(ramp, 0.1) / WAVEFORM_STEPS
+        lines += [f"alterparam ramp={number(ramp * 1e-9)}", f"alterparam t1={number(t1 * 1e-9)}",
+                  f"alterparam t2={number(t2 * 1e-9)}", "reset",
+                  f"tran {number(step * 1e-9)} {number(stop * 1e-9)} 0 {number(step * 1e-9)}"]
+        for edge, start, direction in (("r", t1, "rise"), ("f", t2, "fall")):
+            for k, share in enumerate(WAVEFORM_SHARES):
+                level = share if direction == "rise" else 1 - share
+                name = f"{edge}{i}_{k}"
+                lines.append(f"meas tran {name} when v(y)={level * vdd:g} td={number(start * 1e-9)} {direction}=1")
+                lines.append(f'echo "@ {name} = $&{name}"')
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def measure_waveform(folder=OUT, extracted=EXTRACTED):
+    """The library's input edge: the mean shape of inv_1's output edges over the grid's slews.
+
+    Each edge is scaled to its own 20% to 80% time; the result is in hundredths of that time.
+    """
+    corner = spice.corners()[0]
+    inv = Path(extracted.format(cell=library.PREFIX + "inv_1"))
+    if not inv.exists():
+        raise CharacterisationError(f"no extracted inv_1 at {inv}; run signoff extract first")
+    values = spice.run(waveform_deck(corner, inv), Path(folder) / "waveform", f"inv_1 edges at {corner.name}")
+    lower, upper = WAVEFORM_SHARES.index(SLEW_LOWER), WAVEFORM_SHARES.index(SLEW_UPPER)
+    shapes = []
+    for i in range(len(SLEWS_NS)):
+        for edge in "rf":
+            names = [f"{edge}{i}_{k}" for k in range(len(WAVEFORM_SHARES))]
+            missing = [n for n in names if n not in values]
+            if missing:
+                raise CharacterisationError(f"inv_1 edges at {corner.name}: no crossing for {missing[0]}")
+            times = [values[n] for n in names]
+            span = times[upper] - times[lower]
+            shapes.append([(t - times[0]) / span for t in times])
+    mean = [round(100 * sum(shape[k] for shape in shapes) / len(shapes), 1) for k in range(len(WAVEFORM_SHARES))]
+    shares = [0] + list(WAVEFORM_SHARES[1:-1]) + [1]
+    return Waveform(tuple(zip(mean, shares)))
+
+
+def read_waveform(config=CONFIG):
+    try:
+        with open(config, "rb") as handle:
+            settings = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharacterisationError(f"{config}: {error}") from error
+    points = settings.get("models", {}).get("waveform")
+    if not points:
+        raise CharacterisationError(f"{config}: no [models] waveform")
+    return Waveform(tuple((float(t), float(v)) for t, v in points))
+
+
+# CELLS
+
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    inputs: list
+    outputs: list
+    functions: dict  # output pin: (text, tree)
+    drive: int
+    netlist: Path
+
+    def loads(self):
+        return [round(load * self.drive, 7) for load in LOADS_PF]
+
+
+def subckt_ports(path, cell):
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            return words[2:]
+    raise CharacterisationError(f"{cell}: {path} has no .subckt {cell}")
+
+
+def describe_cell(cell, extracted=EXTRACTED, schematic=SCHEMATIC):
+    path = Path(extracted.format(cell=cell))
+    if not path.exists():
+        raise CharacterisationError(f"{cell}: no extracted netlist at {path}; run signoff extract first")
+    ports = subckt_ports(path, cell)
+    try:
+        source = netlist.read_netlist(schematic.format(cell=cell), cell)
+    except (OSError, netlist.NetlistError) as error:
+        raise CharacterisationError(f"{cell}: {error}") from error
+    if sorted(ports) != sorted(source.ports):
+        raise CharacterisationError(f"{cell}: extracted ports {ports} differ from the schematic's {source.ports}")
+    texts = library.FUNCTIONS.get(library.short_name(cell))
+    if texts is None:
+        raise CharacterisationError(f"{cell}: no function in agcell7.library.FUNCTIONS")
+    inputs = [p for p in source.ports if source.directions.get(p) == "I"]
+    outputs = [p for p in source.ports if source.directions.get(p) == "O"]
+    if sorted(texts) != sorted(outputs):
+        raise CharacterisationError(f"{cell}: functions for {sorted(texts)}, outputs {outputs}")
+    trees = {}
+    for pin, text in texts.items():
+        tree = functions.parse(text)
+        if not functions.pins(tree) <= set(inputs):
+            raise CharacterisationError(f"{cell}: function of {pin} names pins that are not inputs")
+        trees[pin] = (text, tree)
+    others = set(ports) - set(inputs) - set(outputs)
+    if not others <= set(SUPPLIES):
+        raise CharacterisationError(f"{cell}: ports {sorted(others - set(SUPPLIES))} are neither signals nor supplies")
+    return Cell(cell, ports, inputs, outputs, trees, library.drive(cell), path)
+
+
+# ARCS
+
+@dataclass(frozen=True)
+class State:
+    values: tuple  # (pin, value) of the side inputs
+
+    @property
+    def key(self):
+        return functions.when(dict(self.values)) or "-"
+
+
+@dataclass
+class Arc:
+    related: str
+    output: str
+    states: list  # side states in which the output follows the input
+    senses: dict  # state key: True where the output rises with the input
+
+    @property
+    def key(self):
+        return (self.related, self.output, sense(self))
+
+
+def arcs(cell):
+    found = []
+    for output in cell.outputs:
+        _, tree = cell.functions[output]
+        for related in cell.inputs:
+            side = [p for p in cell.inputs if p != related]
+            states, senses = [], {}
+            for values in functions.states(side):
+                low = functions.evaluate(tree, {**values, related: 0})
+                high = functions.evaluate(tree, {**values, related: 1})
+                if low != high:
+                    state = State(tuple(values.items()))
+                    states.append(state)
+                    senses[state.key] = high
+            # An exclusive or gives one arc of each sense, as the kit's xor2 does.
+            for rising in (True, False):
+                chosen = [s for s in states if senses[s.key] == rising]
+                if chosen:
+                    found.append(Arc(related, output, chosen, {s.key: rising for s in chosen}))
+    return found
+
+
+def sense(arc):
+    rising = set(arc.senses.values())
+    if rising == {True}:
+        return "positive_unate"
+    if rising == {False}:
+        return "negative_unate"
+    return "non_unate"
+
+
+def slowest(delays):
+    """The side state whose delays, summed over the screening points, are largest.
+
+    delays maps a state key to its delays at each point; equal sums keep the first key.
+    """
+    if not delays:
+        raise CharacterisationError("no side state to choose from")
+    best = None
+    for key, values in delays.items():
+        if not values or any(v is None or v <= 0 for v in values):
+            raise CharacterisationError(f"side state {key}: delays {values} are not all positive")
+        if best is None or sum(values) > sum(delays[best]):
+            best = key
+    return best
+
+
+# DECK
+
+@dataclass
+class Run:
+    name: str
+    arc: Arc
+    state: State
+    point: tuple  # slew index, load index
+    slew: float  # ns
+    load: float  # pF
+    window: float  # ns, from one input edge to the next
+
+
+@dataclass
+class Job:
+    cell: Cell
+    corner: spice.Corner
+    waveform: Waveform
+    folder: Path
+    runs: list = field(default_factory=list)
+    leakage: list = field(default_factory=list)  # input states
+    steps: int = STEPS_PER_EDGE
+    output_floor: float = OUTPUT_EDGE_NS_PER_PF
+
+    def label(self):
+        return f"{self.cell.name} at {self.corner.name}"
+
+
+def plan_run(name, cell, arc, state, point, waveform):
+    slew = SLEWS_NS[point[0]]
+    load = cell.loads()[point[1]]
+    window = waveform.duration(slew) + SETTLE_NS + SETTLE_NS_PER_PF * load / cell.drive
+    return Run(name, arc, state, point, slew, load, round(window, 6))
+
+
+def edge_source(pin, waveform):
+    """A source that rises at t1 and falls at t2 with the library's edge, scaled by sw_PIN."""
+    points = ["0 0"]
+    for start, rising in (("t1", True), ("t2", False)):
+        for factor, share in waveform.scale():
+            level = share if rising else 1 - share
+            points.append(f"{{{start}+{factor:.6f}*slew}} {{sw_{pin}*vdd*{level:.6f}}}")
+    return f"vedge_{pin} e_{pin} 0 pwl({' '.join(points)})"
+
+
+def circuit(job):
+    cell = job.cell
+    lines = [f"* {job.label()}"] + spice.header(job.corner)
+    lines.append(f".include {cell.netlist.resolve()}")
+    lines.append(".param slew=0.1n t1=0.1n t2=1n")
+    for pin in cell.inputs:
+        lines.append(f".param lvl_{pin}=0 sw_{pin}=0")
+    for pin in cell.outputs:
+        lines.append(f".param cl_{pin}=1f")
+    lines += ["vpwr vpwr 0 {vdd}", "vgnd vgnd 0 0"]
+    for pin in cell.inputs:
+        lines.append(f"vdc_{pin} {pin} e_{pin} {{lvl_{pin}*vdd}}")
+        lines.append(edge_source(pin, job.waveform))
+    nodes = [SUPPLIES.get(port, port) for port in cell.ports]
+    lines.append(f"xcell {' '.join(nodes)} {cell.name}")
+    for pin in cell.outputs:
+        lines.append(f"cl_{pin} {pin} 0 {{cl_{pin}}}")
+    return lines
+
+
+def number(value):
+    return f"{value:.6e}"
+
+
+def time_step(job, run):
+    """A fixed share of the longer of the input edge and the least output edge the load allows.
+
+    A step bound to a fast input edge alone would hold the long settling tail of a
+    large load to the same step.
+    """
+    edge = max(job.waveform.duration(run.slew), job.output_floor * run.load / job.cell.drive)
+    return edge / job.steps
+
+
+def run_lines(job, run):
+    cell, vdd = job.cell, job.corner.vdd
+    t1 = START_NS
+    t2 = t1 + run.window
+    t3 = t2 + run.window
+    step = time_step(job, run)
+    side = dict(run.state.values)
+    lines = [f"* {run.name}: {run.arc.related} to {run.arc.output}, {run.state.key}, point {run.point}",
+             f"alterparam slew={number(run.slew * 1e-9)}",
+             f"alterparam t1={number(t1 * 1e-9)}",
+             f"alterparam t2={number(t2 * 1e-9)}"]
+    for pin in cell.inputs:
+        level = 0 if pin == run.arc.related else side[pin]
+        lines.append(f"alterparam lvl_{pin}={level}")
+        lines.append(f"alterparam sw_{pin}={1 if pin == run.arc.related else 0}")
+    for pin in cell.outputs:
+        load = run.load if pin == run.arc.output else cell.loads()[0]
+        lines.append(f"alterparam cl_{pin}={number(load * 1e-12)}")
+    # The run goes one step past the last window, where a find at its very end would fail.
+    lines += ["reset", f"tran {number(step * 1e-9)} {number((t3 + step) * 1e-9)} 0 {number(step * 1e-9)}"]
+
+    rises_first = run.arc.senses[run.state.key]
+    related, output = run.arc.related, run.arc.output
+    half = job.waveform.crossing_factor(DELAY_SHARE) * run.slew
+    for edge, (start, end, input_edge, output_rises) in enumerate(
+            ((t1, t2, "rise", rises_first), (t2, t3, "fall", not rises_first)), start=1):
+        direction = "rise" if output_rises else "fall"
+        first, second = (SLEW_LOWER, SLEW_UPPER) if output_rises else (SLEW_UPPER, SLEW_LOWER)
+        td = number(start * 1e-9)
+        name = f"{run.name}_{edge}"
+        lines += [
+            f"meas tran {name}_d trig v({related}) val={DELAY_SHARE * vdd:g} td={td} {input_edge}=1 "
+            f"targ v({output}) val={DELAY_SHARE * vdd:g} td={td} {direction}=1",
+            f"meas tran {name}_s trig v({output}) val={first * vdd:g} td={td} {direction}=1 "
+            f"targ v({output}) val={second * vdd:g} td={td} {direction}=1",
+            f"meas tran {name}_q integ i(vpwr) from={td} to={number(end * 1e-9)}",
+            f"meas tran {name}_c integ i(vdc_{related}) from={td} to={number(end * 1e-9)}",
+            f"meas tran {name}_h integ i(vdc_{related}) from={td} to={number((start + half) * 1e-9)}",
+            f"meas tran {name}_v find v({output}) at={number(end * 1e-9)}",
+        ]
+        for quantity in QUANTITIES:
+            lines.append(f'echo "@ {name}_{quantity} = $&{name}_{quantity}"')
+    return lines
+
+
+def leakage_lines(job, index, values):
+    lines = [f"* leakage {functions.when(values)}"]
+    for pin in job.cell.inputs:
+        lines += [f"alterparam lvl_{pin}={values[pin]}", f"alterparam sw_{pin}=0"]
+    lines += ["reset", "op", f"let leak{index} = -i(vpwr)", f'echo "@ leak{index} = $&leak{index}"']
+    return lines
+
+
+def deck(job):
+    lines = circuit(job) + [".control"]
+    for run in job.runs:
+        lines += run_lines(job, run)
+    for index, values in enumerate(job.leakage):
+        lines += leakage_lines(job, index, values)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def describer(job):
+    runs = {run.name: run for run in job.runs}
+    quantities = {"d": "50% delay", "s": "20% to 80% slew", "q": "supply charge", "c": "input charge",
+                  "h": "input charge to 50%", "v": "settled output"}
+
+    def describe(measure):
+        parts = measure.split("_")
+        run = runs.get(parts[0])
+        if run is None or len(parts) != 3:
+            return measure
+        edge = "input rise" if parts[1] == "1" else "input fall"
+        return (f"arc {run.arc.related} to {run.arc.output} ({run.state.key}), {edge}, "
+                f"slew {run.slew} ns, load {run.load} pF: {quantities.get(parts[2], parts[2])}")
+    return describe
+
+
+def simulate(job):
+    values = spice.run(deck(job), job.folder, job.label(), describer(job))
+    expected = [f"{run.name}_{edge}_{q}" for run in job.runs for edge in (1, 2) for q in QUANTITIES]
+    expected += [f"leak{i}" for i in range(len(job.leakage))]
+    missing = [name for name in expected if name not in values]
+    if missing:
+        raise CharacterisationError(f"{job.label()}: {describer(job)(missing[0])}: no value in {job.folder / 'run.log'}")
+    return values
+
+
+# MEASURES
+
+@dataclass
+class Edge:
+    delay: float  # ns
+    slew: float  # ns
+    energy: float  # pJ, internal
+    charge: float  # pC into the switching input
+    half_charge: float  # pC into it until it crosses 50%
+    output_rises: bool
+
+
+def edges(job, run, values, leakage):
+    """Both edges of one run, checked, with the internal energy of each."""
+    vdd = job.corner.vdd
+    rises_first = run.arc.senses[run.state.key]
+    side = dict(run.state.values)
+    found = []
+    for edge, output_rises, input_level in ((1, rises_first, 1), (2, not rises_first, 0)):
+        name = f"{run.name}_{edge}"
+        where = f"{job.label()}: {describer(job)(name + '_d').rsplit(':', 1)[0]}"
+        delay = values[f"{name}_d"] * 1e9
+        slew = abs(values[f"{name}_s"]) * 1e9
+        settled = values[f"{name}_v"]
+        rail = vdd if output_rises else 0.0
+        if abs(settled - rail) > SETTLED_SHARE * vdd:
+            raise CharacterisationError(f"{where}: output at {settled:.3f} V, not settled to {rail} V "
+                                        f"within the {run.window} ns window")
+        if slew <= 0:
+            raise CharacterisationError(f"{where}: slew {slew} ns must be positive")
+        state = {**side, run.arc.related: input_level}
+        leak = leakage[functions.when({p: state[p] for p in job.cell.inputs})]
+        supply = -values[f"{name}_q"] * vdd * 1e12
+        energy = supply - leak * 1e-9 * run.window * 1e-9 * 1e12
+        if output_rises:
+            energy -= run.load * vdd * vdd
+        charge = values[f"{name}_c"] * 1e12
+        if (charge < 0) != (input_level == 1):
+            raise CharacterisationError(f"{where}: input charge {charge:.4g} pC has the wrong sign")
+        found.append(Edge(delay, slew, energy, abs(charge), abs(values[f"{name}_h"] * 1e12), output_rises))
+    return found
+
+
+def leakage_values(job, values):
+    found = {}
+    for index, state in enumerate(job.leakage):
+        power = values[f"leak{index}"] * job.corner.vdd * 1e9
+        if power <= 0:
+            raise CharacterisationError(f"{job.label()}: leakage {functions.when(state)} reads {power:.4g} nW")
+        found[functions.when(state)] = power
+    return found
+
+
+# CHARACTERISATION
+
+def screen(cell, corner, waveform, folder, steps, output_floor):
+    """The slowest side state of each arc and output edge, from three grid points."""
+    choices = {}
+    job = Job(cell, corner, waveform, Path(folder) / "screen", steps=steps, output_floor=output_floor)
+    for arc in arcs(cell):
+        if len(arc.states) == 1:
+            key = arc.states[0].key
+            choices[arc.key] = {"rise": key, "fall": key}
+            continue
+        for state in arc.states:
+            for point in SCREEN_POINTS:
+                name = f"s{len(job.runs)}"
+                job.runs.append(plan_run(name, cell, arc, state, point, waveform))
+    if not job.runs:
+        return choices, 0
+    job.leakage = functions.states(cell.inputs)
+    values = simulate(job)
+    leakage = leakage_values(job, values)
+    delays = {}
+    for run in job.runs:
+        for edge in edges(job, run, values, leakage):
+            direction = "rise" if edge.output_rises else "fall"
+            key = run.arc.key
+            delays.setdefault(key, {}).setdefault(direction, {}).setdefault(run.state.key, []).append(edge.delay)
+    for key, by_edge in delays.items():
+        choices[key] = {direction: slowest(by_state) for direction, by_state in by_edge.items()}
+    return choices, len(job.runs)
+
+
+def grid(values):
+    return [[values[(i, j)] for j in range(len(LOADS_PF))] for i in range(len(SLEWS_NS))]
+
+
+def characterise(cell_name, corner, waveform, out=OUT, extracted=EXTRACTED, schematic=SCHEMATIC,
+                  steps=STEPS_PER_EDGE, output_floor=OUTPUT_EDGE_NS_PER_PF):
+    started = time.monotonic()
+    cell = describe_cell(cell_name, extracted, schematic)
+    folder = Path(out) / corner.name / cell.name
+    choices, screened = screen(cell, corner, waveform, folder, steps, output_floor)
+
+    job = Job(cell, corner, waveform, folder / "grid", steps=steps, output_floor=output_floor)
+    job.leakage = functions.states(cell.inputs)
+    chosen = {}
+    for arc in arcs(cell):
+        wanted = choices[arc.key]
+        for key in dict.fromkeys(wanted.values()):
+            state = next(s for s in arc.states if s.key == key)
+            for i in range(len(SLEWS_NS)):
+                for j in range(len(LOADS_PF)):
+                    run = plan_run(f"g{len(job.runs)}", cell, arc, state, (i, j), waveform)
+                    job.runs.append(run)
+                    chosen[(*arc.key, key, (i, j))] = run
+    values = simulate(job)
+    leakage = leakage_values(job, values)
+
+    timing, capacitance = [], {}
+    for arc in arcs(cell):
+        wanted = choices[arc.key]
+        tables = {}
+        for direction in ("rise", "fall"):
+            key = wanted[direction]
+            found = {}
+            for i in range(len(SLEWS_NS)):
+                for j in range(len(LOADS_PF)):
+                    run = chosen[(*arc.key, key, (i, j))]
+                    edge = next(e for e in edges(job, run, values, leakage) if e.output_rises == (direction == "rise"))
+                    found[(i, j)] = edge
+            tables[f"cell_{direction}"] = grid({p: e.delay for p, e in found.items()})
+            tables[f"{direction}_transition"] = grid({p: e.slew for p, e in found.items()})
+            tables[f"{direction}_power"] = grid({p: e.energy for p, e in found.items()})
+        timing.append({"related_pin": arc.related, "pin": arc.output, "timing_sense": sense(arc),
+                       "states": wanted, "tables": tables})
+        if arc.related not in capacitance:
+            run = chosen[(*arc.key, wanted["rise"], CAPACITANCE_POINT)]
+            rise, fall = edges(job, run, values, leakage)
+            capacitance[arc.related] = {"rise": rise.half_charge / (corner.vdd * DELAY_SHARE),
+                                        "fall": fall.half_charge / (corner.vdd * DELAY_SHARE)}
+
+    missing = set(cell.inputs) - set(capacitance)
+    if missing:
+        raise CharacterisationError(f"{cell.name}: inputs {sorted(missing)} reach no output")
+    return {
+        "cell": cell.name,
+        "corner": corner.name,
+        "vdd": corner.vdd,
+        "temp": corner.temp,
+        "drive": cell.drive,
+        "slews_ns": list(SLEWS_NS),
+        "loads_pf": cell.loads(),
+        "inputs": cell.inputs,
+        "outputs": {pin: cell.functions[pin][0] for pin in cell.outputs},
+        "capacitance_pf": capacitance,
+        "leakage_nw": leakage,
+        "timing": timing,
+        "runs": {"screen": screened, "grid": len(job.runs), "leakage": len(job.leakage)},
+        "seconds": round(time.monotonic() - started, 1),
+    }
+
+
+# STEP CHECK
+
+REFERENCE_STEPS = 1000
+TOLERANCE_SHARE = 0.05  # signoff's arcs: 5% or 2 ps
+TOLERANCE_FLOOR_NS = 0.002
+
+
+def table_error(table, reference):
+    """Worst difference over signoff's tolerance, the larger of 5% and 2 ps."""
+    return max(abs(x - y) / max(TOLERANCE_FLOOR_NS, TOLERANCE_SHARE * abs(y))
+               for row, reference_row in zip(table, reference) for x, y in zip(row, reference_row))
+
+
+def step_check(cell, corner, waveform, out=OUT):
+    """The delay and slew tables at the library's step against a reference of 1000 steps on the input edge alone."""
+    found = characterise(cell, corner, waveform, Path(out) / "steps" / "library")
+    reference = characterise(cell, corner, waveform, Path(out) / "steps" / "reference",
+                             steps=REFERENCE_STEPS, output_floor=0.0)
+    errors = {}
+    for arc, reference_arc in zip(found["timing"], reference["timing"]):
+        for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            name = f"{arc['related_pin']}-{arc['pin']} {key}"
+            errors[name] = table_error(arc["tables"][key], reference_arc["tables"][key])
+    return errors, found["seconds"], reference["seconds"]
+
+
+def result_path(out, corner, cell):
+    return Path(out) / corner / f"{cell}.json"
+
+
+def characterise_all(cells, corners, workers, out=OUT, config=CONFIG):
+    waveform = read_waveform(config)
+    jobs = [(cell, corner) for corner in corners for cell in cells]
+
+    def one(item):
+        cell, corner = item
+        result = characterise(cell, corner, waveform, out)
+        path = result_path(out, corner.name, cell)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(result, indent=1) + "\n")
+        return result
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(one, jobs))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m agcell7.characterise")
+    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--out", default=OUT)
+    parser.add_argument("--corner", action="append", help="a corner's name; default: every locked corner")
+    parser.add_argument("--waveform", action="store_true",
+                        help="measure inv_1's edge and print it as [models] waveform")
+    parser.add_argument("--step-check", action="store_true",
+                        help="compare each cell's tables with a run of 1000 steps on the input edge")
+    parser.add_argument("cells", nargs="*", default=library.LOGIC_CELLS)
+    arguments = parser.parse_args(argv)
+    started = time.monotonic()
+    try:
+        if arguments.step_check:
+            corners = [spice.corner(name) for name in arguments.corner or [spice.corners()[0].name]]
+            waveform = read_waveform()
+            for corner in corners:
+                for cell in arguments.cells:
+                    errors, seconds, reference_seconds = step_check(cell, corner, waveform, arguments.out)
+                    worst = max(errors, key=errors.get)
+                    print(f"{cell} {corner.name}: worst {worst}, {errors[worst]:.3f} of signoff's tolerance; "
+                          f"{seconds} s against {reference_seconds} s")
+            return 0
+        if arguments.waveform:
+            shape = measure_waveform(arguments.out)
+            print("waveform = [" + ", ".join(f"[{t:g}, {v:g}]" for t, v in shape.points) + "]")
+            return 0
+        corners = spice.corners()
+        if arguments.corner:
+            corners = [spice.corner(name) for name in arguments.corner]
+        results = characterise_all(arguments.cells, corners, arguments.workers, arguments.out)
+    except (CharacterisationError, SimulationError, functions.FunctionError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for result in results:
+        runs = result["runs"]
+        print(f"{result['cell']} {result['corner']}: {runs['screen']} screening, {runs['grid']} grid "
+              f"and {runs['leakage']} leakage runs in {result['seconds']} s")
+    total = sum(r["runs"]["screen"] + r["runs"]["grid"] for r in results)
+    print(f"characterisation: {len(results)} jobs, {total} transients, {arguments.workers} workers, "
+          f"{time.monotonic() - started:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

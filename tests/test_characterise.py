@@ -1,0 +1,271 @@
+from pathlib import Path
+
+import pytest
+
+from agcell7 import characterise, functions, liberty, spice
+from agcell7.characterise import CharacterisationError, Edge, Job, Run, State
+from agcell7.spice import SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+INV = "agcell7__inv_1"
+EXTRACTED = ROOT / "build" / "extracted" / f"{INV}.spice"
+SCHEMATIC = str(ROOT / "netlist" / "{cell}.spice")
+TYPICAL = ROOT / "lib" / "agcell7_tt_025C_1v80.lib"
+
+# The kit's oxide thicknesses of the 1.8 V devices, from their BSIM4 toxe
+OXIDE_M = {"nfet_01v8": 4.148e-9, "pfet_01v8": 4.23e-9}
+EPSILON_OXIDE = 3.9 * 8.854e-12
+
+
+def typical():
+    return spice.corner("tt_025C_1v80", ROOT / "signoff" / "agcell7.limits.toml")
+
+
+def extracted():
+    if not EXTRACTED.exists():
+        pytest.fail(f"no extracted inv_1 at {EXTRACTED}; make extract runs before the tests")
+    return EXTRACTED
+
+
+# SIDE STATES
+
+def test_slowest_side_state_in_either_order():
+    slow, fast = [0.30, 0.52, 0.91], [0.29, 0.50, 0.90]
+    assert characterise.slowest({"B": slow, "!B": fast}) == "B"
+    assert characterise.slowest({"!B": fast, "B": slow}) == "B"
+
+
+def test_slowest_keeps_the_first_of_equal_states():
+    assert characterise.slowest({"B": [0.1, 0.2], "!B": [0.2, 0.1]}) == "B"
+
+
+@pytest.mark.parametrize("delays", [{}, {"B": []}, {"B": [0.1, None]}, {"B": [0.1, 0.0]}])
+def test_slowest_refuses_missing_or_zero_delays(delays):
+    with pytest.raises(CharacterisationError):
+        characterise.slowest(delays)
+
+
+def cell(outputs):
+    trees = {pin: (text, functions.parse(text)) for pin, text in outputs.items()}
+    inputs = sorted(set().union(*(functions.pins(tree) for _, tree in trees.values())))
+    return characterise.Cell("test", inputs + list(outputs), inputs, list(outputs), trees, 1, Path("none"))
+
+
+def test_and_has_one_state_per_arc():
+    found = characterise.arcs(cell({"X": "A&B"}))
+    assert [(a.related, [s.key for s in a.states]) for a in found] == [("A", ["B"]), ("B", ["A"])]
+    assert {characterise.sense(a) for a in found} == {"positive_unate"}
+
+
+def test_exclusive_or_has_an_arc_of_each_sense():
+    found = characterise.arcs(cell({"S": "A^B"}))
+    assert [(a.related, [s.key for s in a.states], characterise.sense(a)) for a in found] == [
+        ("A", ["!B"], "positive_unate"), ("A", ["B"], "negative_unate"),
+        ("B", ["!A"], "positive_unate"), ("B", ["A"], "negative_unate")]
+
+
+def test_inverter_falls_with_its_input():
+    (arc,) = characterise.arcs(cell({"Y": "!A"}))
+    assert characterise.sense(arc) == "negative_unate"
+
+
+# INDEX LIMITS
+
+TABLE = liberty.Table([0.01, 0.1, 1.5], [0.0005, 0.01, 0.097], [[1, 2, 3], [4, 5, 6], [7, 8, 9]])
+
+
+@pytest.mark.parametrize("slew, load", [(0.01, 0.0005), (1.5, 0.097), (0.01, 0.097), (1.5, 0.0005)])
+def test_lookup_at_the_index_limits(slew, load):
+    expected = {(0.01, 0.0005): 1, (1.5, 0.097): 9, (0.01, 0.097): 3, (1.5, 0.0005): 7}
+    assert TABLE.lookup(slew, load) == pytest.approx(expected[(slew, load)])
+
+
+@pytest.mark.parametrize("slew, load", [(0.00999, 0.01), (1.50001, 0.01), (0.1, 0.00049), (0.1, 0.09701)])
+def test_lookup_just_past_an_index_limit_is_refused(slew, load):
+    with pytest.raises(liberty.LibertyError, match="outside index_"):
+        TABLE.lookup(slew, load)
+
+
+def test_lookup_between_points():
+    # Halfway in both indices: the mean of the four corners
+    assert TABLE.lookup(0.055, 0.00525) == pytest.approx((1 + 2 + 4 + 5) / 4)
+
+
+# ENERGY AND CHARGE
+
+def one_edge_job(values_state):
+    arc = characterise.Arc("A", "Y", [State(())], {"-": False})
+    run = Run("g0", arc, State(()), (0, 0), 0.1, 0.01, 2.0)
+    job = Job(characterise.Cell(INV, ["A", "Y"], ["A"], ["Y"], {}, 1, Path("none")),
+              spice.Corner("hand", "tt", 1.8, 25), None, Path("none"))
+    job.runs = [run]
+    return job, run
+
+
+def test_internal_energy_less_the_load_cv2():
+    job, run = one_edge_job(None)
+    # Edge 1: input rises, Y falls. Edge 2: input falls, Y rises and the supply charges 10 fF.
+    values = {"g0_1_d": 20e-12, "g0_1_s": 30e-12, "g0_1_q": -1.0e-15, "g0_1_c": -3.6e-15, "g0_1_h": -1.5e-15, "g0_1_v": 0.0,
+              "g0_2_d": 25e-12, "g0_2_s": 35e-12, "g0_2_q": -22.0e-15, "g0_2_c": 3.6e-15, "g0_2_h": 1.4e-15, "g0_2_v": 1.8}
+    leakage = {"A": 0.5, "!A": 0.5}  # nW, over the 2 ns window 1e-6 pJ
+    fall, rise = characterise.edges(job, run, values, leakage)
+    assert not fall.output_rises and rise.output_rises
+    # 1 fC from 1.8 V is 1.8 fJ; 22 fC is 39.6 fJ, of which 10 fF x 1.8 V x 1.8 V = 32.4 fJ reach the load
+    assert fall.energy == pytest.approx(1.8e-3 - 1e-6, abs=1e-9)
+    assert rise.energy == pytest.approx(39.6e-3 - 32.4e-3 - 1e-6, abs=1e-9)
+    assert fall.charge == pytest.approx(3.6e-3) and rise.charge == pytest.approx(3.6e-3)
+    assert fall.half_charge == pytest.approx(1.5e-3) and rise.half_charge == pytest.approx(1.4e-3)
+    assert fall.delay == pytest.approx(0.020) and rise.slew == pytest.approx(0.035)
+
+
+def test_input_charge_of_the_wrong_sign_is_refused():
+    job, run = one_edge_job(None)
+    values = {"g0_1_d": 20e-12, "g0_1_s": 30e-12, "g0_1_q": -1.0e-15, "g0_1_c": 3.6e-15, "g0_1_h": 1.5e-15, "g0_1_v": 0.0,
+              "g0_2_d": 25e-12, "g0_2_s": 35e-12, "g0_2_q": -22.0e-15, "g0_2_c": 3.6e-15, "g0_2_h": 1.4e-15, "g0_2_v": 1.8}
+    with pytest.raises(CharacterisationError, match="wrong sign"):
+        characterise.edges(job, run, values, {"A": 0.5, "!A": 0.5})
+
+
+def test_unsettled_output_is_refused():
+    job, run = one_edge_job(None)
+    values = {"g0_1_d": 20e-12, "g0_1_s": 30e-12, "g0_1_q": -1.0e-15, "g0_1_c": -3.6e-15, "g0_1_h": -1.5e-15, "g0_1_v": 0.2,
+              "g0_2_d": 25e-12, "g0_2_s": 35e-12, "g0_2_q": -22.0e-15, "g0_2_c": 3.6e-15, "g0_2_h": 1.4e-15, "g0_2_v": 1.8}
+    with pytest.raises(CharacterisationError, match="not settled"):
+        characterise.edges(job, run, values, {"A": 0.5, "!A": 0.5})
+
+
+def test_typical_energy_has_the_load_taken_out():
+    # Were the load's CV2 left in, the rise energy at the largest load would exceed it.
+    tables = {}
+    pin = liberty.read(TYPICAL).one("cell", INV).one("pin", "Y")
+    power = pin.one("internal_power")
+    for key in ("rise_power", "fall_power"):
+        tables[key] = liberty.table(power.one(key), key)
+    largest = tables["rise_power"].index_2[-1]
+    cv2 = largest * 1.8 * 1.8
+    assert 0 < tables["rise_power"].values[3][-1] < 0.1 * cv2
+    assert abs(tables["fall_power"].values[3][-1]) < 0.1 * cv2
+
+
+# HAND CALCULATIONS ON INV_1
+
+def devices(path):
+    found = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("X"):
+            sizes = dict(w.split("=") for w in words[6:])
+            found.append((words, words[5].replace("sky130_fd_pr__", ""), float(sizes["w"]), float(sizes["l"])))
+    return found
+
+
+def test_input_capacitance_against_gate_area():
+    netlist = extracted()
+    gates = sum(w * l * 1e-12 * EPSILON_OXIDE / OXIDE_M[model] for _, model, w, l in devices(netlist))
+    wiring = sum(float(line.split()[3]) for line in netlist.read_text().splitlines()
+                 if line.startswith("Cw") and "A" in line.split()[1:3])
+    hand_pf = (gates + wiring) * 1e12
+    lib = liberty.read(TYPICAL)
+    for edge in ("rise", "fall"):
+        measured = liberty.pin_capacitance(lib, INV, "A", edge)
+        assert 0.8 < measured / hand_pf < 1.25, f"{edge}: {measured} pF against {hand_pf} pF by hand"
+
+
+def leakage_deck(corner, netlist):
+    lines = [f"* inv_1 leakage from its two devices at {corner.name}"] + spice.header(
+        corner, ROOT / "signoff" / "agcell7.toml")
+    lines += ["vpwr vpwr 0 {vdd}", ".param level=0", "va a 0 {level*vdd}"]
+    nets = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", "A": "a", "Y": "y"}
+    for words, *_ in devices(netlist):
+        lines.append(" ".join([words[0]] + [nets[w] for w in words[1:5]] + words[5:]))
+    lines += [".control"]
+    for level in (0, 1):
+        lines += [f"alterparam level={level}", "reset", "op", f"let leak{level} = -i(vpwr)",
+                  f'echo "@ leak{level} = $&leak{level}"']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def test_leakage_against_its_two_devices(tmp_path):
+    corner = typical()
+    values = spice.run(leakage_deck(corner, extracted()), tmp_path, "inv_1 leakage")
+    cell_group = liberty.read(TYPICAL).one("cell", INV)
+    written = {g.attributes["when"]: float(g.attributes["value"]) for g in cell_group.all("leakage_power")}
+    for level, state in ((0, "!A"), (1, "A")):
+        by_hand = values[f"leak{level}"] * corner.vdd * 1e9
+        assert written[state] == pytest.approx(by_hand, rel=0.02), state
+    assert written["A"] > 10 * written["!A"]  # the wide pfet off leaks more than the nfet
+
+
+def test_waveform_is_the_measured_inv_1_edge(tmp_path):
+    measured = characterise.measure_waveform(tmp_path, str(extracted()))
+    committed = characterise.read_waveform(ROOT / "signoff" / "agcell7.toml")
+    assert len(measured.points) == len(committed.points)
+    for (t0, v0), (t1, v1) in zip(measured.points, committed.points):
+        assert v0 == v1 and t0 == pytest.approx(t1, abs=0.15)
+
+
+# FAILURES
+
+def single_run_job(tmp_path, netlist):
+    cell = characterise.describe_cell(INV, str(netlist), SCHEMATIC)
+    waveform = characterise.read_waveform(ROOT / "signoff" / "agcell7.toml")
+    job = Job(cell, typical(), waveform, tmp_path / "run")
+    (arc,) = characterise.arcs(cell)
+    job.runs = [characterise.plan_run("g0", cell, arc, arc.states[0], (2, 2), waveform)]
+    job.leakage = functions.states(cell.inputs)
+    return job
+
+
+def test_missing_netlist_is_refused(tmp_path):
+    with pytest.raises(CharacterisationError, match="no extracted netlist"):
+        characterise.describe_cell(INV, str(tmp_path / "none.spice"), SCHEMATIC)
+
+
+def test_netlist_of_another_cell_is_refused(tmp_path):
+    other = tmp_path / "other.spice"
+    other.write_text(extracted().read_text().replace(INV, "agcell7__nokit_1"))
+    with pytest.raises(CharacterisationError, match="has no .subckt agcell7__inv_1"):
+        characterise.describe_cell(INV, str(other), SCHEMATIC)
+
+
+def test_garbled_netlist_fails_naming_cell_and_corner(tmp_path):
+    job = single_run_job(tmp_path, CASES / "inv_1_garbled.spice")
+    with pytest.raises(SimulationError, match=r"agcell7__inv_1 at tt_025C_1v80: ngspice"):
+        characterise.simulate(job)
+
+
+def test_output_that_never_crosses_fails_naming_the_arc(tmp_path):
+    job = single_run_job(tmp_path, CASES / "inv_1_stuck.spice")
+    pattern = r"agcell7__inv_1 at tt_025C_1v80: arc A to Y \(-\), input rise, .*no crossing"
+    with pytest.raises(SimulationError, match=pattern):
+        characterise.simulate(job)
+
+
+def test_unparsed_result_line_is_refused():
+    with pytest.raises(SimulationError, match="unparsed result line"):
+        spice.results("@ g0_1_d = 2.0E-11\n@ g0_1_s = \n", "test")
+
+
+def test_result_with_junk_is_refused():
+    with pytest.raises(SimulationError, match="unparsed result line"):
+        spice.results("@ g0_1_d = 2.0E-11ps\n", "test")
+
+
+def test_every_locked_corner_is_characterised():
+    names = [c.name for c in spice.corners(ROOT / "signoff" / "agcell7.limits.toml")]
+    assert names == ["tt_025C_1v80", "ss_100C_1v60", "ss_n40C_1v60", "ff_n40C_1v95"]
+    for name in names:
+        lib = liberty.read(ROOT / "lib" / f"agcell7_{name}.lib")
+        conditions = lib.one("operating_conditions", name)
+        corner = spice.corner(name, ROOT / "signoff" / "agcell7.limits.toml")
+        assert float(conditions.attributes["voltage"]) == corner.vdd
+        assert float(conditions.attributes["temperature"]) == corner.temp
+
+
+def test_garbled_limits_are_refused(tmp_path):
+    broken = tmp_path / "limits.toml"
+    broken.write_text("[[corner]]\nname = \n")
+    with pytest.raises(SimulationError, match="corners not readable"):
+        spice.corners(broken)

@@ -2,7 +2,7 @@
 
 agcell7 is a dense arithmetic standard-cell library for SKY130. Its cells sit in 2.38 um rows of 0.46 um sites, one met1 track lower than sky130_fd_sc_hd, with the well taps in a separate cell. It is built for small multiplier arrays that must take less area than the kit's cells.
 
-Every cell is rebuilt from source: an xschem schematic for the circuit and a Python description for the layout, written as a Magic cell. Magic writes the GDS, Python writes the LEF, and `signoff` judges what was built.
+Every cell is rebuilt from source: an xschem schematic for the circuit and a Python description for the layout, written as a Magic cell. Magic writes the GDS, Python writes the LEF, our characteriser measures the extracted cells in ngspice for the Liberty and Verilog views, and `signoff` judges what was built.
 
 ## Cells
 
@@ -14,7 +14,7 @@ Every cell is rebuilt from source: an xschem schematic for the circuit and a Pyt
 | agcell7__tap_1 | n-well tap to VPWR, substrate tap to VGND | 1 | 1.0948 |
 | agcell7__fill_1, _2, _4, _8 | filler | 1, 2, 4, 8 | 1.0948 per site |
 
-The adders, the compressor, the tie cell, Liberty, Verilog and the proof blocks are still to come. signoff/pending lists every item that remains.
+The logic cells have Liberty at four corners in lib/ and Verilog models in verilog/ (doc/characterisation.rst). The adders, the compressor, the tie cell and the proof blocks are still to come. signoff/pending lists every item that remains.
 
 ## Commands
 
@@ -22,10 +22,10 @@ Run them from the repository's root on a machine of the project's kind. Both ins
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: netlists, layouts, GDS and LEF of every cell into build/, the tap's own tie check and our pin-access check, then `signoff run signoff/agcell7.toml` and the pending list |
+| `make` | the main job: netlists, layouts, GDS and LEF of every cell into build/, the tap's own tie check and our pin-access check, characterisation of the logic cells at four corners with their Liberty and Verilog, then `signoff run signoff/agcell7.toml` and the pending list |
 | `make test` | the same, with the pytest tests before sign-off; CI runs this through `.ci/run` |
 
-Each stage prints its wall time and its run counts. `make update` copies the netlists and LEF just built over the committed ones in netlist/ and lef/, and signoff's `rebuilt` check holds the two equal.
+Each stage prints its wall time and its run counts. `make update` copies the netlists, LEF, Liberty and Verilog just built over the committed ones in netlist/, lef/, lib/ and verilog/, and signoff's `rebuilt` check holds the two equal.
 
 The locked specification, signoff/agcell7.limits.toml, is a copy of the one in ../shared/lock. `make lock` copies it again with cp after the lock changes, and `signoff run` compares the locked files with ../shared/lock wherever that folder exists. CI never names the shared folder.
 
@@ -39,11 +39,11 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 | Folder | Contents |
 |---|---|
-| agcell7/ | template, rules, layout writer, netlister, LEF writer, marker, tie and pin-access checks |
+| agcell7/ | template, rules, layout writer, netlister, LEF writer, marker, tie and pin-access checks, characteriser, Liberty and Verilog writers |
 | cells/CELL/ | xschem schematic and symbol |
 | layout/ | one Python description per cell |
-| netlist/, lef/ | committed views, generated |
-| benches/ | ngspice decks for signoff's benches |
+| netlist/, lef/, lib/, verilog/ | committed views, generated |
+| benches/ | ngspice decks for signoff's benches, and the whole-path bench |
 | signoff/ | configuration, locked limits, pending list |
 | tests/ | pytest tests, own cases, planted faults |
-| doc/ | template, cells, design review, CI figures |
+| doc/ | template, cells, characterisation, design review, CI figures |
