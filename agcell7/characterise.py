@@ -27,11 +27,11 @@ SLEW_LOWER = 0.2
 SLEW_UPPER = 0.8
 
 # TRANSIENT
-STEPS_PER_EDGE = 200
+STEPS_PER_EDGE = 500
 OUTPUT_EDGE_NS_PER_PF = 5.0  # per unit of drive, below any corner's output edge
 START_NS = 0.1
 SETTLE_NS = 0.3
-SETTLE_NS_PER_PF = 100.0  # per unit of drive, generous for ss_n40C_1v60
+SETTLE_NS_PER_PF = 60.0  # per unit of drive, four time constants at ss_n40C_1v60
 SETTLED_SHARE = 0.02
 
 QUANTITIES = "dsqchv"

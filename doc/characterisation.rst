@@ -85,14 +85,15 @@ for each arc, so no screening runs are made for them.
 
 One transient gives both edges of a grid point. The input rises, the output
 settles, the input falls, and the output settles again. Each window is the
-input edge plus 0.3 ns plus 100 ns per pF of load per unit of drive, and
-the output must end each window within 2% of its rail.
+input edge plus 0.3 ns plus 60 ns per pF of load per unit of drive, about
+four time constants of the slowest output at ss_n40C_1v60, and the output
+must end each window within 2% of its rail.
 
-The time step is bounded to a 200th of the longer of the input edge and a
-floor of 5 ns per pF of load per unit of drive. A step bound to a fast
-input edge alone held the settling tail of the largest load to a 0.1 ps
-step and took over 4 minutes a corner. The floor lies below the output edge
-of every cell at every corner.
+The time step is bounded to a 500th of the longer of the input edge and a
+floor of 5 ns per pF of load per unit of drive. The floor lies below the
+output edge of every cell at every corner. Without it, a step bound to the
+10 ps input edge alone would hold the settling tail of the largest load to
+0.04 ps.
 
 Capacitance, energy and leakage
 -------------------------------

@@ -111,8 +111,12 @@ Findings R1 to R15
      - Characterise with the ideal source and the library waveform. The
        driver's share goes to the whole_path bench, held by the locked row
        whole_path (S4).
-     - Step 2 adds the characteriser. Step 4 runs arcs on fa_serf_1 and
-       fa_10t_2 and the whole-path bench. Listed in signoff/pending.
+     - The characteriser and signoff's arcs drive pins with the library
+       waveform, and benches/whole_path.py runs inv_1, and2_1 and buf_2
+       against their summed Liberty delays under the row whole_path at
+       every corner (doc/characterisation.rst). Step 4 adds a real inv_1 on
+       each pass-transistor input of fa_serf_1 and fa_10t_2, listed in
+       signoff/pending with those cells.
    * - R10
      - medium
      - Every side state on the full grid costs about 6,170 transients a
@@ -120,8 +124,11 @@ Findings R1 to R15
        planned.
      - Side states screened at three grid points, time step count bound
        to the input slew, 10 min planned for four corners.
-     - Step 2 adds the characteriser, and CI prints its run counts and
-       wall time. Listed in signoff/pending.
+     - The characteriser screens side states at three grid points and
+       bounds the step to a fixed count on each edge. CI prints its run
+       counts and wall time, and doc/characterisation.rst records them.
+       The first cells have one side state an arc, so screening first runs
+       on ha_1 and fa_28t_1 (step 3).
    * - R11
      - medium
      - The kit's fa_1 and ha_1 outputs (0.65/1.0 um) overflow the 1.315 um
@@ -142,10 +149,11 @@ Findings R1 to R15
      - Both sides see the kit's inv_2 as driver and four kit inv_1 inputs
        as load. SERF is measured at its restoring inv_1, driver energy is
        counted, and a missing crossing fails the run.
-     - Step 2 adds a pytest case in which a measure with no crossing must
-       fail. Step 3 adds the comparison benches, with the CV^2 term on the
-       kit's fa_1 compared with a calculated value. Listed in
-       signoff/pending.
+     - tests/test_characterise.py holds a transient whose output never
+       crosses 50%, which must fail naming the arc, and the characteriser's
+       CV^2 term against a calculated value. Step 3 adds the comparison
+       benches, with the CV^2 term on the kit's fa_1 compared with a
+       calculated value. Listed in signoff/pending.
    * - R13
      - low
      - signoff's routed check is DRC and LVS only, so the rail IR figure
