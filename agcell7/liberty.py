@@ -109,14 +109,14 @@ def header(writer, corner, source):
     writer.attribute("default_fanout_load", 1)
 
     # TEMPLATES
-    placeholder = row(range(1, len(characterise.SLEWS_NS) + 1))
+    template_index = row(range(1, len(characterise.SLEWS_NS) + 1))
     for group, kind, first in (("lu_table_template", "delay_template", "input_net_transition"),
                                ("power_lut_template", "energy_template", "input_transition_time")):
         writer.open(group, kind)
         writer.attribute("variable_1", first)
         writer.attribute("variable_2", "total_output_net_capacitance")
-        writer.line(f'index_1 ("{placeholder}") ;')
-        writer.line(f'index_2 ("{placeholder}") ;')
+        writer.line(f'index_1 ("{template_index}") ;')
+        writer.line(f'index_2 ("{template_index}") ;')
         writer.close()
 
 

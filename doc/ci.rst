@@ -11,8 +11,9 @@ Stage times
 -----------
 
 The figures below come from one run of ``.ci/run`` in a clean clone of
-commit b9d97c9 on 2026-12-19, started with HOME unset, on an 8-core machine with
-``WORKERS=2``. The plan budgets 60 minutes on 2 cores and plans for 45.
+commit eee2944 on 2026-12-19, started with HOME unset, on an 8-core machine
+with ``WORKERS=2``. The plan budgets 60 minutes on 2 cores and plans for 45,
+of which 10 go to characterisation.
 
 .. list-table::
    :header-rows: 1
@@ -22,14 +23,11 @@ commit b9d97c9 on 2026-12-19, started with HOME unset, on an 8-core machine with
      - Wall time
      - Runs
    * - install
-     - 5 s
+     - 3 s
      - apt-get and pip, all packages already present
    * - views
-     - 3 s
+     - 4 s
      - 8 xschem runs, 8 layouts, 8 Magic GDS runs, 8 marker checks, 9 LEF
-   * - pytest
-     - 14 s
-     - 126 tests passed
    * - ties
      - 0 s
      - 1 Magic extraction and 1 ngspice run of the tap
@@ -37,11 +35,24 @@ commit b9d97c9 on 2026-12-19, started with HOME unset, on an 8-core machine with
      - 1 s
      - 8 cell LEF files, 7 signal pins each with a free crossing, 5 of 5
        met1 tracks free in every cell
+   * - extract
+     - 1 s
+     - ``signoff extract`` of inv_1, and2_1 and buf_2
+   * - characterise
+     - 176 s
+     - 12 ngspice processes, 784 transients and 32 leakage operating
+       points, on 2 workers
+   * - models
+     - 1 s
+     - 4 Liberty files, 9 Verilog models and the library file
+   * - pytest
+     - 50 s
+     - 192 tests passed
    * - signoff
-     - 19 s
+     - 55 s
      - ``signoff run signoff/agcell7.toml`` whole, ending SIGNOFF OPEN
    * - total
-     - 51 s
+     - 298 s
      -
 
 In the clean clone the lock check reads "not applicable", because no
@@ -51,11 +62,12 @@ folder it passes.
 signoff's own run time
 ----------------------
 
-Within its 19 s stage, signoff ran its checks side by side. The slowest,
+Within its 55 s stage, signoff ran its checks side by side. The slowest,
 from the seconds of each check in build/signoff/agcell7/report.json of the
-same run, were abutment (9.1 s), drc (8.6 s), faults (8.6 s, four planted
-faults) and spec (4.1 s, four corners of three benches). The plan had left
-22 minutes for signoff; with eight cells it needs well under one.
+same run, were faults (35.6 s, seven planted faults), spec (18.5 s, four
+corners of four benches), arcs (14.4 s), logic (13.2 s) and abutment
+(12.7 s). The plan had left 22 minutes for signoff; with eight cells it
+needs about one.
 
 Abutment junctions
 ------------------

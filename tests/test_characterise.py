@@ -98,7 +98,7 @@ def one_edge_job(values_state):
     arc = characterise.Arc("A", "Y", [State(())], {"-": False})
     run = Run("g0", arc, State(()), (0, 0), 0.1, 0.01, 2.0)
     job = Job(characterise.Cell(INV, ["A", "Y"], ["A"], ["Y"], {}, 1, Path("none")),
-              spice.Corner("hand", "tt", 1.8, 25), None, Path("none"))
+              spice.Corner("made_up", "tt", 1.8, 25), None, Path("none"))
     job.runs = [run]
     return job, run
 
@@ -165,11 +165,11 @@ def test_input_capacitance_against_gate_area():
     gates = sum(w * l * 1e-12 * EPSILON_OXIDE / OXIDE_M[model] for _, model, w, l in devices(netlist))
     wiring = sum(float(line.split()[3]) for line in netlist.read_text().splitlines()
                  if line.startswith("Cw") and "A" in line.split()[1:3])
-    hand_pf = (gates + wiring) * 1e12
+    calculated_pf = (gates + wiring) * 1e12
     lib = liberty.read(TYPICAL)
     for edge in ("rise", "fall"):
         measured = liberty.pin_capacitance(lib, INV, "A", edge)
-        assert 0.8 < measured / hand_pf < 1.25, f"{edge}: {measured} pF against {hand_pf} pF by hand"
+        assert 0.8 < measured / calculated_pf < 1.25, f"{edge}: {measured} pF against {calculated_pf} pF from gate area"
 
 
 def leakage_deck(corner, netlist):
@@ -193,8 +193,8 @@ def test_leakage_against_its_two_devices(tmp_path):
     cell_group = liberty.read(TYPICAL).one("cell", INV)
     written = {g.attributes["when"]: float(g.attributes["value"]) for g in cell_group.all("leakage_power")}
     for level, state in ((0, "!A"), (1, "A")):
-        by_hand = values[f"leak{level}"] * corner.vdd * 1e9
-        assert written[state] == pytest.approx(by_hand, rel=0.02), state
+        two_devices = values[f"leak{level}"] * corner.vdd * 1e9
+        assert written[state] == pytest.approx(two_devices, rel=0.02), state
     assert written["A"] > 10 * written["!A"]  # the wide pfet off leaks more than the nfet
 
 

@@ -219,5 +219,5 @@ terminal now lies 0.085 further from its gate, which lengthens its drain.
      - 102.4
      - 108.3
 
-We keep the 2:1 sizes as the library's rule. The characterisation of issue 3
-will show the full tables.
+We keep the 2:1 sizes as the library's rule. The full delay, slew and energy tables at the four corners
+are in lib/, made as doc/characterisation.rst describes.

@@ -231,4 +231,5 @@ commit 6577df1.
 Fall is now 38% slower at tt, because the 0.42 um input pfet charges nb, the
 four output gates, at half the former current. A wider input pfet would push
 the A contact into the VPWR li1 rail, so the fall is the price of a cell
-that met1 crosses. The characterisation of issue 3 will show the full tables.
+that met1 crosses. The full delay, slew and energy tables at the four corners
+are in lib/, made as doc/characterisation.rst describes.

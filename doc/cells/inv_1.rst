@@ -156,5 +156,6 @@ Notes
 - At tt the 2:1 inverter rises 1.22 times slower than it falls.
 - The ratio swings from 0.99 at ss_100C to 1.46 at ff_n40C and ss_n40C,
   where the pfet is relatively weaker.
-- We keep 2:1 as the library's sizing rule. The characterisation of issue 3
-  will show the full tables.
+- We keep 2:1 as the library's sizing rule. The full delay, slew and energy
+  tables at the four corners are in lib/, made as doc/characterisation.rst
+  describes.
