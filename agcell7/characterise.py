@@ -253,6 +253,17 @@ def arcs(cell):
     return found
 
 
+def quiet_states(cell, pin):
+    """States of the other inputs in which no output moves when pin toggles."""
+    side = [p for p in cell.inputs if p != pin]
+    found = []
+    for values in functions.states(side):
+        if all(functions.evaluate(tree, {**values, pin: 0}) == functions.evaluate(tree, {**values, pin: 1})
+               for _, tree in cell.functions.values()):
+            found.append(State(tuple(values.items())))
+    return found
+
+
 def sense(arc):
     rising = set(arc.senses.values())
     if rising == {True}:
@@ -292,6 +303,16 @@ class Run:
 
 
 @dataclass
+class QuietRun:
+    name: str
+    pin: str
+    state: State
+    slew: float  # ns
+    load: float  # pF, the least, on every output
+    window: float  # ns
+
+
+@dataclass
 class Job:
     cell: Cell
     corner: spice.Corner
@@ -299,6 +320,7 @@ class Job:
     folder: Path
     runs: list = field(default_factory=list)
     leakage: list = field(default_factory=list)  # input states
+    quiet: list = field(default_factory=list)  # input edges that move no output
     steps: int = STEPS_PER_EDGE
     output_floor: float = OUTPUT_EDGE_NS_PER_PF
 
@@ -402,6 +424,38 @@ def run_lines(job, run):
     return lines
 
 
+def quiet_lines(job, run):
+    cell = job.cell
+    t1 = START_NS
+    t2 = t1 + run.window
+    t3 = t2 + run.window
+    step = time_step(job, run)
+    side = dict(run.state.values)
+    lines = [f"* {run.name}: {run.pin} with {run.state.key}, slew {run.slew} ns",
+             f"alterparam slew={number(run.slew * 1e-9)}",
+             f"alterparam t1={number(t1 * 1e-9)}",
+             f"alterparam t2={number(t2 * 1e-9)}"]
+    for pin in cell.inputs:
+        lines.append(f"alterparam lvl_{pin}={0 if pin == run.pin else side[pin]}")
+        lines.append(f"alterparam sw_{pin}={1 if pin == run.pin else 0}")
+    for pin in cell.outputs:
+        lines.append(f"alterparam cl_{pin}={number(run.load * 1e-12)}")
+    lines += ["reset", f"tran {number(step * 1e-9)} {number((t3 + step) * 1e-9)} 0 {number(step * 1e-9)}"]
+    for edge, (start, end) in enumerate(((t1, t2), (t2, t3)), start=1):
+        name = f"{run.name}_{edge}"
+        lines.append(f"meas tran {name}_q integ i(vpwr) from={number(start * 1e-9)} to={number(end * 1e-9)}")
+        lines.append(f'echo "@ {name}_q = $&{name}_q"')
+        for k, pin in enumerate(cell.outputs):
+            lines.append(f"meas tran {name}_v{k} find v({pin}) at={number(end * 1e-9)}")
+            lines.append(f'echo "@ {name}_v{k} = $&{name}_v{k}"')
+    return lines
+
+
+def quiet_names(job, run):
+    return [f"{run.name}_{edge}_{q}" for edge in (1, 2)
+            for q in ["q"] + [f"v{k}" for k in range(len(job.cell.outputs))]]
+
+
 def leakage_lines(job, index, values):
     lines = [f"* leakage {functions.when(values)}"]
     for pin in job.cell.inputs:
@@ -414,6 +468,8 @@ def deck(job):
     lines = circuit(job) + [".control"]
     for run in job.runs:
         lines += run_lines(job, run)
+    for run in job.quiet:
+        lines += quiet_lines(job, run)
     for index, values in enumerate(job.leakage):
         lines += leakage_lines(job, index, values)
     lines += [".endc", ".end", ""]
@@ -425,8 +481,14 @@ def describer(job):
     quantities = {"d": "50% delay", "s": "20% to 80% slew", "q": "supply charge", "c": "input charge",
                   "h": "input charge to 50%", "v": "settled output"}
 
+    quiet = {run.name: run for run in job.quiet}
+
     def describe(measure):
         parts = measure.split("_")
+        if parts[0] in quiet:
+            run = quiet[parts[0]]
+            edge = "rise" if parts[1:2] == ["1"] else "fall"
+            return f"input {run.pin} {edge} with {run.state.key}, slew {run.slew} ns, no output moving"
         run = runs.get(parts[0])
         if run is None or len(parts) != 3:
             return measure
@@ -439,6 +501,7 @@ def describer(job):
 def simulate(job):
     values = spice.run(deck(job), job.folder, job.label(), describer(job))
     expected = [f"{run.name}_{edge}_{q}" for run in job.runs for edge in (1, 2) for q in QUANTITIES]
+    expected += [name for run in job.quiet for name in quiet_names(job, run)]
     expected += [f"leak{i}" for i in range(len(job.leakage))]
     missing = [name for name in expected if name not in values]
     if missing:
@@ -486,6 +549,26 @@ def edges(job, run, values, leakage):
         if (charge < 0) != (input_level == 1):
             raise CharacterisationError(f"{where}: input charge {charge:.4g} pC has the wrong sign")
         found.append(Edge(delay, slew, energy, abs(charge), abs(values[f"{name}_h"] * 1e12), output_rises))
+    return found
+
+
+def quiet_energies(job, run, values, leakage):
+    """Supply energy of the input's rise and fall, less leakage, in pJ, with every output checked still."""
+    vdd = job.corner.vdd
+    side = dict(run.state.values)
+    found = []
+    for edge, level in ((1, 1), (2, 0)):
+        name = f"{run.name}_{edge}"
+        state = {**side, run.pin: level}
+        for k, (pin, (_, tree)) in enumerate(job.cell.functions.items()):
+            rail = vdd if functions.evaluate(tree, state) else 0.0
+            settled = values[f"{name}_v{k}"]
+            if abs(settled - rail) > SETTLED_SHARE * vdd:
+                raise CharacterisationError(f"{job.label()}: {describer(job)(name + '_q')}: {pin} at "
+                                            f"{settled:.3f} V, not {rail} V")
+        leak = leakage[functions.when({p: state[p] for p in job.cell.inputs})]
+        supply = -values[f"{name}_q"] * vdd * 1e12
+        found.append(supply - leak * 1e-9 * run.window * 1e-9 * 1e12)
     return found
 
 
@@ -553,8 +636,20 @@ def characterise(cell_name, corner, waveform, out=OUT, extracted=EXTRACTED, sche
                     run = plan_run(f"g{len(job.runs)}", cell, arc, state, (i, j), waveform)
                     job.runs.append(run)
                     chosen[(*arc.key, key, (i, j))] = run
+    for pin in cell.inputs:
+        for state in quiet_states(cell, pin):
+            for i, slew in enumerate(SLEWS_NS):
+                window = waveform.duration(slew) + SETTLE_NS
+                job.quiet.append(QuietRun(f"p{len(job.quiet)}", pin, state, slew, cell.loads()[0], round(window, 6)))
     values = simulate(job)
     leakage = leakage_values(job, values)
+
+    input_power = {}
+    for run in job.quiet:
+        rise, fall = quiet_energies(job, run, values, leakage)
+        entry = input_power.setdefault(run.pin, {}).setdefault(run.state.key, {"rise_power": [], "fall_power": []})
+        entry["rise_power"].append(rise)
+        entry["fall_power"].append(fall)
 
     timing, capacitance = [], {}
     for arc in arcs(cell):
@@ -595,7 +690,8 @@ def characterise(cell_name, corner, waveform, out=OUT, extracted=EXTRACTED, sche
         "capacitance_pf": capacitance,
         "leakage_nw": leakage,
         "timing": timing,
-        "runs": {"screen": screened, "grid": len(job.runs), "leakage": len(job.leakage)},
+        "input_power": input_power,
+        "runs": {"screen": screened, "grid": len(job.runs), "quiet": len(job.quiet), "leakage": len(job.leakage)},
         "seconds": round(time.monotonic() - started, 1),
     }
 
@@ -682,9 +778,9 @@ def main(argv=None):
         return 1
     for result in results:
         runs = result["runs"]
-        print(f"{result['cell']} {result['corner']}: {runs['screen']} screening, {runs['grid']} grid "
-              f"and {runs['leakage']} leakage runs in {result['seconds']} s")
-    total = sum(r["runs"]["screen"] + r["runs"]["grid"] for r in results)
+        print(f"{result['cell']} {result['corner']}: {runs['screen']} screening, {runs['grid']} grid, "
+              f"{runs['quiet']} quiet-output and {runs['leakage']} leakage runs in {result['seconds']} s")
+    total = sum(r["runs"]["screen"] + r["runs"]["grid"] + r["runs"]["quiet"] for r in results)
     print(f"characterisation: {len(results)} jobs, {total} transients, {arguments.workers} workers, "
           f"{time.monotonic() - started:.1f} s")
     return 0

@@ -118,6 +118,10 @@ def header(writer, corner, source):
         writer.line(f'index_1 ("{template_index}") ;')
         writer.line(f'index_2 ("{template_index}") ;')
         writer.close()
+    writer.open("power_lut_template", "input_energy_template")
+    writer.attribute("variable_1", "input_transition_time")
+    writer.line(f'index_1 ("{template_index}") ;')
+    writer.close()
 
 
 def supply_pins(writer):
@@ -142,6 +146,12 @@ def check_result(result, corner):
             table = arc["tables"].get(key)
             if table is None or len(table) != sizes[0] or any(len(r) != sizes[1] for r in table):
                 raise LibertyError(f"{name}: table {key} of {arc['related_pin']} to {arc['pin']} is not {sizes}")
+    if "input_power" not in result:
+        raise LibertyError(f"{name}: no input_power")
+    for pin, states in result["input_power"].items():
+        for state, tables in states.items():
+            if any(len(tables.get(key, [])) != sizes[0] for key in ENERGIES):
+                raise LibertyError(f"{name}: input energy of {pin} when {state} is not {sizes[0]} long")
     for state, value in result["leakage_nw"].items():
         if not value > 0:
             raise LibertyError(f"{name}: leakage {state} is {value}")
@@ -174,6 +184,15 @@ def cell_group(writer, result, area):
         writer.attribute("max_transition", fmt(result["slews_ns"][-1]))
         writer.attribute("related_power_pin", "VPWR", True)
         writer.attribute("related_ground_pin", "VGND", True)
+        for state, tables in result["input_power"].get(pin, {}).items():
+            writer.open("internal_power")
+            writer.attribute("when", state, True)
+            for key in ENERGIES:
+                writer.open(key, '"input_energy_template"')
+                writer.line(f'index_1 ("{row(result["slews_ns"])}") ;')
+                writer.line(f'values ("{row(tables[key])}") ;')
+                writer.close()
+            writer.close()
         writer.close()
 
     for pin, function in result["outputs"].items():

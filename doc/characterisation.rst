@@ -105,6 +105,12 @@ Capacitance, energy and leakage
 - Internal energy is the charge drawn from VPWR over each window times
   VDD, less the leakage of the state after the edge over the window, less
   the load's C VDD^2 where the output rises. The tables are in pJ.
+- An input edge that moves no output, such as and2_1's A with B low, has
+  its own internal energy on the input pin, with that side state as its
+  ``when``, in a table over the input slew at the least load. It is the
+  supply charge over each window times VDD less leakage. The rise alone is
+  negative, because the gate charge of the input pfets returns to VPWR, and
+  the fall gives it back.
 - Leakage is VDD times the current from VPWR and VPB in a DC operating
   point of every input state, and ``cell_leakage_power`` is the mean of the
   states. ngspice's default gmin of 1e-12 S carried more current than the
@@ -349,6 +355,8 @@ tests/test_characterise.py holds the hand checks and the refusals.
   with 32.4 fJ of load CV^2 taken from the rising output only, and a check
   that the typical Liberty's rise energy at the largest load lies below a
   tenth of that load's CV^2.
+- The energy of an input edge that moves no output against figures written
+  in the test, and the refusal of such an edge whose output moved.
 - The slowest side state with unequal delays in both orders, and a table
   lookup at each index limit and just past it.
 - A missing netlist, a netlist of another cell, a garbled netlist
@@ -361,8 +369,9 @@ tests/test_characterise.py holds the hand checks and the refusals.
 tests/test_verilog.py compiles the models in Icarus with ``-gspecify``,
 runs every input vector, and checks each path delay against the named
 Liberty entry with the rise and fall tables in both orders.
-tests/test_whole_path.py checks the bench's Liberty sum on a made-up
-library against sums written in the test.
+tests/test_liberty.py reads a written library back and refuses broken
+results and garbled files. tests/test_whole_path.py checks the bench's
+Liberty sum on a made-up library against sums written in the test.
 
 Not done yet
 ------------
@@ -372,6 +381,3 @@ Not done yet
   fa_28t_1 (step 3) are the first with more.
 - The screening runs have not yet run on a real cell, for the same reason.
   Only the choice of the slowest state is tested, on made-up delays.
-- Input pins carry no internal power of their own, so an input edge that
-  leaves the output still (and2_1's A with B low) has no energy in the
-  Liberty.

@@ -65,6 +65,15 @@ def test_exclusive_or_has_an_arc_of_each_sense():
         ("B", ["!A"], "positive_unate"), ("B", ["A"], "negative_unate")]
 
 
+def test_quiet_states_of_an_and():
+    found = {pin: [s.key for s in characterise.quiet_states(cell({"X": "A&B"}), pin)] for pin in ("A", "B")}
+    assert found == {"A": ["!B"], "B": ["!A"]}
+
+
+def test_an_inverter_input_always_moves_its_output():
+    assert characterise.quiet_states(cell({"Y": "!A"}), "A") == []
+
+
 def test_inverter_falls_with_its_input():
     (arc,) = characterise.arcs(cell({"Y": "!A"}))
     assert characterise.sense(arc) == "negative_unate"
@@ -146,6 +155,31 @@ def test_typical_energy_has_the_load_taken_out():
     cv2 = largest * 1.8 * 1.8
     assert 0 < tables["rise_power"].values[3][-1] < 0.1 * cv2
     assert abs(tables["fall_power"].values[3][-1]) < 0.1 * cv2
+
+
+def quiet_job():
+    and2 = characterise.Cell("agcell7__and2_1", ["A", "B", "X"], ["A", "B"], ["X"],
+                             {"X": ("A&B", functions.parse("A&B"))}, 1, Path("none"))
+    job = Job(and2, spice.Corner("made_up", "tt", 1.8, 25), None, Path("none"))
+    run = characterise.QuietRun("p0", "A", State((("B", 0),)), 0.1, 0.0005, 1.0)
+    job.quiet = [run]
+    return job, run
+
+
+def test_quiet_input_energy_less_leakage():
+    job, run = quiet_job()
+    # 1 fC back into VPWR as A rises, 1.5 fC out of it as A falls; 1 nW over 1 ns is 1e-6 pJ
+    values = {"p0_1_q": 1.0e-15, "p0_1_v0": 0.0, "p0_2_q": -1.5e-15, "p0_2_v0": 0.0}
+    rise, fall = characterise.quiet_energies(job, run, values, {"A&!B": 1.0, "!A&!B": 1.0})
+    assert rise == pytest.approx(-1.8e-3 - 1e-6, abs=1e-9)
+    assert fall == pytest.approx(2.7e-3 - 1e-6, abs=1e-9)
+
+
+def test_quiet_input_that_moves_the_output_is_refused():
+    job, run = quiet_job()
+    values = {"p0_1_q": 1.0e-15, "p0_1_v0": 1.8, "p0_2_q": -1.5e-15, "p0_2_v0": 0.0}
+    with pytest.raises(CharacterisationError, match="X at 1.800 V, not 0.0 V"):
+        characterise.quiet_energies(job, run, values, {"A&!B": 1.0, "!A&!B": 1.0})
 
 
 # HAND CALCULATIONS ON INV_1

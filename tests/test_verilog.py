@@ -63,7 +63,7 @@ def hand_made(cell, rise_scale, fall_scale):
         "outputs": dict(outputs),
         "capacitance_pf": {pin: {"rise": 0.0017, "fall": 0.0016} for pin in inputs},
         "leakage_nw": {functions.when(values) or "-": 0.5 for values in functions.states(inputs)},
-        "timing": timing,
+        "timing": timing, "input_power": {},
     }
 
 

@@ -29,7 +29,7 @@ def made_up_result(cell, drive, inputs, output, function, sense, capacitance, ri
     return {
         "cell": cell, "corner": CORNER.name, "vdd": CORNER.vdd, "temp": CORNER.temp, "drive": drive,
         "slews_ns": list(characterise.SLEWS_NS), "loads_pf": loads, "inputs": inputs,
-        "outputs": {output: function}, "capacitance_pf": capacitance, "leakage_nw": {"-": 0.1},
+        "outputs": {output: function}, "capacitance_pf": capacitance, "leakage_nw": {"-": 0.1}, "input_power": {},
         "timing": [{"related_pin": pin, "pin": output, "timing_sense": sense, "tables": tables}
                    for pin in inputs],
     }
