@@ -169,7 +169,7 @@ Results
 -------
 
 The figures below come from the CI run of ``.ci/run`` in a clean clone of
-commit eee2944 on 2026-12-19, on an 8-core machine with ``WORKERS=2``.
+commit 2221265 on 2026-12-19, on an 8-core machine with ``WORKERS=2``.
 
 signoff's models checks passed for inv_1, and2_1 and buf_2 at all four
 corners.
@@ -190,9 +190,10 @@ corners.
      - OpenSTA and Yosys read the four files with no warning, and pins,
        areas, conditions and arcs agree with the other views
    * - arcs
-     - 128 passed
+     - 136 passed
      - delay and slew tables at one grid point, capacitance, leakage states
-       and rise plus fall energy, against fresh ngspice runs
+       and the rise plus fall energy of each output arc and of each input
+       edge that moves no output, against fresh ngspice runs
 
 The whole-path bench met the row whole_path at every corner. Delays are in
 ps, from the source's 50% crossing to buf_2's output.
@@ -325,19 +326,20 @@ Run counts and stage times
    * - inv_1
      - 49
      - 2
-     - 17.4
+     - 13.0
    * - and2_1
-     - 98
+     - 98, and 14 with no output moving
      - 4
-     - 42.3
+     - 45.0
    * - buf_2
      - 49
      - 2
-     - 22.0
+     - 25.5
 
 Each job is one cell at one corner in one ngspice process, which loads the
-models once and sweeps the grid with alterparam. The 12 jobs ran on 2
-workers in 176 s in the CI run of commit eee2944, against the 10 minutes
+models once and sweeps the grid with alterparam. The 12 jobs, 840
+transients in all, ran on 2 workers in 193 s in the CI run of commit
+2221265, against the 10 minutes
 planned for four corners on 2 cores. The full adders, with more arcs and
 side states, will need several times as many.
 

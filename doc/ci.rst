@@ -11,7 +11,7 @@ Stage times
 -----------
 
 The figures below come from one run of ``.ci/run`` in a clean clone of
-commit eee2944 on 2026-12-19, started with HOME unset, on an 8-core machine
+commit 2221265 on 2026-12-19, started with HOME unset, on an 8-core machine
 with ``WORKERS=2``. The plan budgets 60 minutes on 2 cores and plans for 45,
 of which 10 go to characterisation.
 
@@ -23,36 +23,36 @@ of which 10 go to characterisation.
      - Wall time
      - Runs
    * - install
-     - 3 s
+     - 4 s
      - apt-get and pip, all packages already present
    * - views
-     - 4 s
+     - 3 s
      - 8 xschem runs, 8 layouts, 8 Magic GDS runs, 8 marker checks, 9 LEF
    * - ties
-     - 0 s
+     - 1 s
      - 1 Magic extraction and 1 ngspice run of the tap
    * - access
-     - 1 s
+     - 0 s
      - 8 cell LEF files, 7 signal pins each with a free crossing, 5 of 5
        met1 tracks free in every cell
    * - extract
-     - 1 s
+     - 2 s
      - ``signoff extract`` of inv_1, and2_1 and buf_2
    * - characterise
-     - 176 s
-     - 12 ngspice processes, 784 transients and 32 leakage operating
+     - 193 s
+     - 12 ngspice processes, 840 transients and 32 leakage operating
        points, on 2 workers
    * - models
      - 1 s
      - 4 Liberty files, 9 Verilog models and the library file
    * - pytest
-     - 50 s
-     - 192 tests passed
+     - 49 s
+     - 207 tests passed
    * - signoff
-     - 55 s
+     - 57 s
      - ``signoff run signoff/agcell7.toml`` whole, ending SIGNOFF OPEN
    * - total
-     - 298 s
+     - 317 s
      -
 
 In the clean clone the lock check reads "not applicable", because no
@@ -62,11 +62,11 @@ folder it passes.
 signoff's own run time
 ----------------------
 
-Within its 55 s stage, signoff ran its checks side by side. The slowest,
+Within its 57 s stage, signoff ran its checks side by side. The slowest,
 from the seconds of each check in build/signoff/agcell7/report.json of the
-same run, were faults (35.6 s, seven planted faults), spec (18.5 s, four
-corners of four benches), arcs (14.4 s), logic (13.2 s) and abutment
-(12.7 s). The plan had left 22 minutes for signoff; with eight cells it
+same run, were faults (36.9 s, seven planted faults), spec (19.2 s, four
+corners of four benches), arcs (12.0 s), abutment (9.7 s) and logic
+(7.8 s). The plan had left 22 minutes for signoff; with eight cells it
 needs about one.
 
 Abutment junctions
