@@ -379,26 +379,35 @@ def time_step(job, run):
     return edge / job.steps
 
 
-def run_lines(job, run):
-    cell, vdd = job.cell, job.corner.vdd
+def stimulus_lines(job, title, switching, side, loads, slew, window):
+    """Parameters of one transient, both input edges and their windows; returns the lines and the times."""
     t1 = START_NS
-    t2 = t1 + run.window
-    t3 = t2 + run.window
-    step = time_step(job, run)
-    side = dict(run.state.values)
-    lines = [f"* {run.name}: {run.arc.related} to {run.arc.output}, {run.state.key}, point {run.point}",
-             f"alterparam slew={number(run.slew * 1e-9)}",
+    t2 = t1 + window
+    t3 = t2 + window
+    lines = [f"* {title}",
+             f"alterparam slew={number(slew * 1e-9)}",
              f"alterparam t1={number(t1 * 1e-9)}",
              f"alterparam t2={number(t2 * 1e-9)}"]
-    for pin in cell.inputs:
-        level = 0 if pin == run.arc.related else side[pin]
-        lines.append(f"alterparam lvl_{pin}={level}")
-        lines.append(f"alterparam sw_{pin}={1 if pin == run.arc.related else 0}")
-    for pin in cell.outputs:
-        load = run.load if pin == run.arc.output else cell.loads()[0]
-        lines.append(f"alterparam cl_{pin}={number(load * 1e-12)}")
+    for pin in job.cell.inputs:
+        lines.append(f"alterparam lvl_{pin}={0 if pin == switching else side[pin]}")
+        lines.append(f"alterparam sw_{pin}={1 if pin == switching else 0}")
+    for pin in job.cell.outputs:
+        lines.append(f"alterparam cl_{pin}={number(loads[pin] * 1e-12)}")
+    return lines, (t1, t2, t3)
+
+
+def transient(step, stop):
     # The run goes one step past the last window, where a find at its very end would fail.
-    lines += ["reset", f"tran {number(step * 1e-9)} {number((t3 + step) * 1e-9)} 0 {number(step * 1e-9)}"]
+    return ["reset", f"tran {number(step * 1e-9)} {number((stop + step) * 1e-9)} 0 {number(step * 1e-9)}"]
+
+
+def run_lines(job, run):
+    cell, vdd = job.cell, job.corner.vdd
+    loads = {pin: run.load if pin == run.arc.output else cell.loads()[0] for pin in cell.outputs}
+    lines, (t1, t2, t3) = stimulus_lines(
+        job, f"{run.name}: {run.arc.related} to {run.arc.output}, {run.state.key}, point {run.point}",
+        run.arc.related, dict(run.state.values), loads, run.slew, run.window)
+    lines += transient(time_step(job, run), t3)
 
     rises_first = run.arc.senses[run.state.key]
     related, output = run.arc.related, run.arc.output
@@ -426,21 +435,10 @@ def run_lines(job, run):
 
 def quiet_lines(job, run):
     cell = job.cell
-    t1 = START_NS
-    t2 = t1 + run.window
-    t3 = t2 + run.window
-    step = time_step(job, run)
-    side = dict(run.state.values)
-    lines = [f"* {run.name}: {run.pin} with {run.state.key}, slew {run.slew} ns",
-             f"alterparam slew={number(run.slew * 1e-9)}",
-             f"alterparam t1={number(t1 * 1e-9)}",
-             f"alterparam t2={number(t2 * 1e-9)}"]
-    for pin in cell.inputs:
-        lines.append(f"alterparam lvl_{pin}={0 if pin == run.pin else side[pin]}")
-        lines.append(f"alterparam sw_{pin}={1 if pin == run.pin else 0}")
-    for pin in cell.outputs:
-        lines.append(f"alterparam cl_{pin}={number(run.load * 1e-12)}")
-    lines += ["reset", f"tran {number(step * 1e-9)} {number((t3 + step) * 1e-9)} 0 {number(step * 1e-9)}"]
+    lines, (t1, t2, t3) = stimulus_lines(
+        job, f"{run.name}: {run.pin} with {run.state.key}, slew {run.slew} ns", run.pin,
+        dict(run.state.values), {pin: run.load for pin in cell.outputs}, run.slew, run.window)
+    lines += transient(time_step(job, run), t3)
     for edge, (start, end) in enumerate(((t1, t2), (t2, t3)), start=1):
         name = f"{run.name}_{edge}"
         lines.append(f"meas tran {name}_q integ i(vpwr) from={number(start * 1e-9)} to={number(end * 1e-9)}")
