@@ -2,7 +2,6 @@ import argparse
 import json
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -143,12 +142,7 @@ def measure_waveform(folder=OUT, extracted=EXTRACTED):
 
 
 def read_waveform(config=CONFIG):
-    try:
-        with open(config, "rb") as handle:
-            settings = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CharacterisationError(f"{config}: {error}") from error
-    points = settings.get("models", {}).get("waveform")
+    points = spice.settings(config).get("models", {}).get("waveform")
     if not points:
         raise CharacterisationError(f"{config}: no [models] waveform")
     return Waveform(tuple((float(t), float(v)) for t, v in points))

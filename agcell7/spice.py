@@ -59,14 +59,17 @@ def models():
     return path
 
 
-def options(config=CONFIG):
-    """The [spice] options that signoff gives its own simulations, so that both agree."""
+def settings(config=CONFIG):
     try:
         with open(config, "rb") as handle:
-            settings = tomllib.load(handle)
+            return tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SimulationError(f"{config}: not readable: {error!r}") from error
-    return settings.get("spice", {}).get("options", "")
+
+
+def options(config=CONFIG):
+    """The [spice] options that signoff gives its own simulations, so that both agree."""
+    return settings(config).get("spice", {}).get("options", "")
 
 
 def header(corner, config=CONFIG):

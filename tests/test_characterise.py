@@ -303,3 +303,10 @@ def test_garbled_limits_are_refused(tmp_path):
     broken.write_text("[[corner]]\nname = \n")
     with pytest.raises(SimulationError, match="corners not readable"):
         spice.corners(broken)
+
+
+def test_garbled_configuration_is_refused(tmp_path):
+    broken = tmp_path / "agcell7.toml"
+    broken.write_text("[models]\nwaveform = [[0, 0], \n")
+    with pytest.raises(SimulationError, match="not readable"):
+        characterise.read_waveform(broken)
