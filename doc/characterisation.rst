@@ -118,12 +118,13 @@ Capacitance, energy and leakage
   runs with gmin = 1e-15 through ``[spice] options``.
 
 The charge up to the 50% crossing is what a driver has delivered when its
-own delay is measured. The charge over the whole swing is 8% to 18% larger
-on these cells, because the receiving gate's Miller charge arrives after
-it has switched, and with it the summed Liberty delays of the whole-path
-bench were 3% to 9% slower than the real path. signoff's arcs check
-compares the capacitance with the charge over the whole swing within a
-factor of 1.35.
+own delay is measured. The charge over the whole swing is larger, because
+the receiving gate's Miller charge arrives after it has switched, and with
+it the summed Liberty delays of the whole-path bench came out slow (see
+Results). signoff's arcs check compares the capacitance with the charge
+over the whole swing within a factor of 1.35. In its capacitance items of
+the CI run of commit 45241ad, that charge, with the output switching, was
+10% to 21% above the Liberty figure of every pin at every corner.
 
 Failures
 --------
