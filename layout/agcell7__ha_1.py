@@ -1,5 +1,4 @@
 from agcell7 import rules
-from agcell7 import template as t
 from agcell7.layout import Cell
 
 WN = 430
