@@ -6,7 +6,7 @@ CONFIG := signoff/agcell7.toml
 # Each stage prints its wall time after its own counts.
 STAGE = @start=$$(date +%s); $(2) || exit 1; echo "stage $(1): $$(( $$(date +%s) - start )) s"
 
-LOGIC_CELLS := agcell7__inv_1 agcell7__and2_1 agcell7__buf_2
+LOGIC_CELLS := agcell7__inv_1 agcell7__and2_1 agcell7__buf_2 agcell7__ha_1
 
 .PHONY: all test setup views ties access extract characterise models pytest signoff pending update lock clean
 

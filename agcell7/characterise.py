@@ -27,7 +27,8 @@ SLEW_UPPER = 0.8
 
 # TRANSIENT
 STEPS_PER_EDGE = 500
-OUTPUT_EDGE_NS_PER_PF = 5.0  # per unit of drive, below any corner's output edge
+OUTPUT_EDGE_NS_PER_PF = 20.0  # per unit of drive
+LEAST_STEP_NS = 0.001
 START_NS = 0.1
 SETTLE_NS = 0.3
 SETTLE_NS_PER_PF = 60.0  # per unit of drive, four time constants at ss_n40C_1v60
@@ -294,6 +295,7 @@ class Run:
     slew: float  # ns
     load: float  # pF
     window: float  # ns, from one input edge to the next
+    edges: tuple = (1, 2)  # input edges simulated: 1 rises, 2 falls
 
 
 @dataclass
@@ -317,16 +319,23 @@ class Job:
     quiet: list = field(default_factory=list)  # input edges that move no output
     steps: int = STEPS_PER_EDGE
     output_floor: float = OUTPUT_EDGE_NS_PER_PF
+    least_step: float = LEAST_STEP_NS
+    most_step: float = None  # ns, a ceiling for reference runs
 
     def label(self):
         return f"{self.cell.name} at {self.corner.name}"
 
 
-def plan_run(name, cell, arc, state, point, waveform):
+def plan_run(name, cell, arc, state, point, waveform, input_edges=(1, 2)):
     slew = SLEWS_NS[point[0]]
     load = cell.loads()[point[1]]
     window = waveform.duration(slew) + SETTLE_NS + SETTLE_NS_PER_PF * load / cell.drive
-    return Run(name, arc, state, point, slew, load, round(window, 6))
+    return Run(name, arc, state, point, slew, load, round(window, 6), tuple(input_edges))
+
+
+def input_edge(arc, key, direction):
+    """The input edge, 1 rising or 2 falling, that moves the output in direction with side state key."""
+    return 1 if (direction == "rise") == arc.senses[key] else 2
 
 
 def edge_source(pin, waveform):
@@ -364,17 +373,24 @@ def number(value):
 
 
 def time_step(job, run):
-    """A fixed share of the longer of the input edge and the least output edge the load allows.
+    """A fixed share of the longer of the input edge and an output edge set by the load, and no less than least_step.
 
-    A step bound to a fast input edge alone would hold the long settling tail of a
-    large load to the same step.
+    A step bound to a fast input edge alone would hold the whole settling window to
+    a fraction of a picosecond. At 20 ns/pF and 500 steps, the fastest 20% to 80%
+    edge at the largest load (inv_1 falling at ff_n40C_1v95, 0.45 ns) still takes
+    over 100 steps, and 1 ps is an eighth of the fastest edge in the library.
     """
     edge = max(job.waveform.duration(run.slew), job.output_floor * run.load / job.cell.drive)
-    return edge / job.steps
+    step = max(edge / job.steps, job.least_step)
+    return step if job.most_step is None else min(step, job.most_step)
 
 
-def stimulus_lines(job, title, switching, side, loads, slew, window):
-    """Parameters of one transient, both input edges and their windows; returns the lines and the times."""
+def stimulus_lines(job, title, switching, side, loads, slew, window, falling_first=False):
+    """Parameters of one transient, both input edges and their windows; returns the lines and the times.
+
+    With falling_first, the switching input starts high and falls at t1 with the
+    shape of the usual falling edge.
+    """
     t1 = START_NS
     t2 = t1 + window
     t3 = t2 + window
@@ -383,8 +399,9 @@ def stimulus_lines(job, title, switching, side, loads, slew, window):
              f"alterparam t1={number(t1 * 1e-9)}",
              f"alterparam t2={number(t2 * 1e-9)}"]
     for pin in job.cell.inputs:
-        lines.append(f"alterparam lvl_{pin}={0 if pin == switching else side[pin]}")
-        lines.append(f"alterparam sw_{pin}={1 if pin == switching else 0}")
+        level = (1 if falling_first else 0) if pin == switching else side[pin]
+        lines.append(f"alterparam lvl_{pin}={level}")
+        lines.append(f"alterparam sw_{pin}={(-1 if falling_first else 1) if pin == switching else 0}")
     for pin in job.cell.outputs:
         lines.append(f"alterparam cl_{pin}={number(loads[pin] * 1e-12)}")
     return lines, (t1, t2, t3)
@@ -400,14 +417,16 @@ def run_lines(job, run):
     loads = {pin: run.load if pin == run.arc.output else cell.loads()[0] for pin in cell.outputs}
     lines, (t1, t2, t3) = stimulus_lines(
         job, f"{run.name}: {run.arc.related} to {run.arc.output}, {run.state.key}, point {run.point}",
-        run.arc.related, dict(run.state.values), loads, run.slew, run.window)
-    lines += transient(time_step(job, run), t3)
+        run.arc.related, dict(run.state.values), loads, run.slew, run.window, falling_first=run.edges == (2,))
+    windows = {1: (t1, t2), 2: (t2, t3)} if run.edges == (1, 2) else {run.edges[0]: (t1, t2)}
+    lines += transient(time_step(job, run), max(end for _, end in windows.values()))
 
     rises_first = run.arc.senses[run.state.key]
     related, output = run.arc.related, run.arc.output
     half = job.waveform.crossing_factor(DELAY_SHARE) * run.slew
-    for edge, (start, end, input_edge, output_rises) in enumerate(
-            ((t1, t2, "rise", rises_first), (t2, t3, "fall", not rises_first)), start=1):
+    for edge, (start, end) in windows.items():
+        input_edge = "rise" if edge == 1 else "fall"
+        output_rises = rises_first if edge == 1 else not rises_first
         direction = "rise" if output_rises else "fall"
         first, second = (SLEW_LOWER, SLEW_UPPER) if output_rises else (SLEW_UPPER, SLEW_LOWER)
         td = number(start * 1e-9)
@@ -492,7 +511,7 @@ def describer(job):
 
 def simulate(job):
     values = spice.run(deck(job), job.folder, job.label(), describer(job))
-    expected = [f"{run.name}_{edge}_{q}" for run in job.runs for edge in (1, 2) for q in QUANTITIES]
+    expected = [f"{run.name}_{edge}_{q}" for run in job.runs for edge in run.edges for q in QUANTITIES]
     expected += [name for run in job.quiet for name in quiet_names(job, run)]
     expected += [f"leak{i}" for i in range(len(job.leakage))]
     missing = [name for name in expected if name not in values]
@@ -511,15 +530,18 @@ class Edge:
     charge: float  # pC into the switching input
     half_charge: float  # pC into it until it crosses 50%
     output_rises: bool
+    input_rises: bool = True
 
 
 def edges(job, run, values, leakage):
-    """Both edges of one run, checked, with the internal energy of each."""
+    """The edges of one run, checked, with the internal energy of each."""
     vdd = job.corner.vdd
     rises_first = run.arc.senses[run.state.key]
     side = dict(run.state.values)
     found = []
-    for edge, output_rises, input_level in ((1, rises_first, 1), (2, not rises_first, 0)):
+    for edge in run.edges:
+        output_rises = rises_first if edge == 1 else not rises_first
+        input_level = 1 if edge == 1 else 0
         name = f"{run.name}_{edge}"
         where = f"{job.label()}: {describer(job)(name + '_d').rsplit(':', 1)[0]}"
         delay = values[f"{name}_d"] * 1e9
@@ -540,7 +562,8 @@ def edges(job, run, values, leakage):
         charge = values[f"{name}_c"] * 1e12
         if (charge < 0) != (input_level == 1):
             raise CharacterisationError(f"{where}: input charge {charge:.4g} pC has the wrong sign")
-        found.append(Edge(delay, slew, energy, abs(charge), abs(values[f"{name}_h"] * 1e12), output_rises))
+        found.append(Edge(delay, slew, energy, abs(charge), abs(values[f"{name}_h"] * 1e12), output_rises,
+                          input_level == 1))
     return found
 
 
@@ -576,10 +599,10 @@ def leakage_values(job, values):
 
 # CHARACTERISATION
 
-def screen(cell, corner, waveform, folder, steps, output_floor):
+def screen(cell, corner, waveform, folder, stepping):
     """The slowest side state of each arc and output edge, from three grid points."""
     choices = {}
-    job = Job(cell, corner, waveform, Path(folder) / "screen", steps=steps, output_floor=output_floor)
+    job = Job(cell, corner, waveform, Path(folder) / "screen", **stepping)
     for arc in arcs(cell):
         if len(arc.states) == 1:
             key = arc.states[0].key
@@ -609,23 +632,27 @@ def grid(values):
     return [[values[(i, j)] for j in range(len(LOADS_PF))] for i in range(len(SLEWS_NS))]
 
 
-def characterise(cell_name, corner, waveform, out=OUT, extracted=EXTRACTED, schematic=SCHEMATIC,
-                  steps=STEPS_PER_EDGE, output_floor=OUTPUT_EDGE_NS_PER_PF):
+def characterise(cell_name, corner, waveform, out=OUT, extracted=EXTRACTED, schematic=SCHEMATIC, stepping=None):
+    """Tables, capacitance, energy and leakage of one cell at one corner; stepping overrides Job's step fields."""
     started = time.monotonic()
     cell = describe_cell(cell_name, extracted, schematic)
     folder = Path(out) / corner.name / cell.name
-    choices, screened = screen(cell, corner, waveform, folder, steps, output_floor)
+    stepping = stepping or {}
+    choices, screened = screen(cell, corner, waveform, folder, stepping)
 
-    job = Job(cell, corner, waveform, folder / "grid", steps=steps, output_floor=output_floor)
+    job = Job(cell, corner, waveform, folder / "grid", **stepping)
     job.leakage = functions.states(cell.inputs)
     chosen = {}
     for arc in arcs(cell):
         wanted = choices[arc.key]
         for key in dict.fromkeys(wanted.values()):
             state = next(s for s in arc.states if s.key == key)
+
+            # A state that is slowest for one output edge only is run on that edge alone.
+            needed = sorted({input_edge(arc, key, direction) for direction in wanted if wanted[direction] == key})
             for i in range(len(SLEWS_NS)):
                 for j in range(len(LOADS_PF)):
-                    run = plan_run(f"g{len(job.runs)}", cell, arc, state, (i, j), waveform)
+                    run = plan_run(f"g{len(job.runs)}", cell, arc, state, (i, j), waveform, needed)
                     job.runs.append(run)
                     chosen[(*arc.key, key, (i, j))] = run
     for pin in cell.inputs:
@@ -661,10 +688,12 @@ def characterise(cell_name, corner, waveform, out=OUT, extracted=EXTRACTED, sche
         timing.append({"related_pin": arc.related, "pin": arc.output, "timing_sense": sense(arc),
                        "states": wanted, "tables": tables})
         if arc.related not in capacitance:
-            run = chosen[(*arc.key, wanted["rise"], CAPACITANCE_POINT)]
-            rise, fall = edges(job, run, values, leakage)
-            capacitance[arc.related] = {"rise": rise.half_charge / (corner.vdd * DELAY_SHARE),
-                                        "fall": fall.half_charge / (corner.vdd * DELAY_SHARE)}
+            found = {}
+            for key in dict.fromkeys([wanted["rise"], wanted["fall"]]):
+                for edge in edges(job, chosen[(*arc.key, key, CAPACITANCE_POINT)], values, leakage):
+                    found.setdefault("rise" if edge.input_rises else "fall", edge)
+            capacitance[arc.related] = {direction: found[direction].half_charge / (corner.vdd * DELAY_SHARE)
+                                        for direction in ("rise", "fall")}
 
     missing = set(cell.inputs) - set(capacitance)
     if missing:
@@ -690,7 +719,8 @@ def characterise(cell_name, corner, waveform, out=OUT, extracted=EXTRACTED, sche
 
 # STEP CHECK
 
-REFERENCE_STEPS = 1000
+# The reference takes 1000 steps on the input edge alone and never a step over 1 ps.
+REFERENCE = {"steps": 1000, "output_floor": 0.0, "least_step": 0.0, "most_step": 0.001}
 TOLERANCE_SHARE = 0.05  # signoff's arcs: 5% or 2 ps
 TOLERANCE_FLOOR_NS = 0.002
 
@@ -702,10 +732,9 @@ def table_error(table, reference):
 
 
 def step_check(cell, corner, waveform, out=OUT):
-    """The delay and slew tables at the library's step against a reference of 1000 steps on the input edge alone."""
+    """The delay and slew tables at the library's step against the reference step."""
     found = characterise(cell, corner, waveform, Path(out) / "steps" / "library")
-    reference = characterise(cell, corner, waveform, Path(out) / "steps" / "reference",
-                             steps=REFERENCE_STEPS, output_floor=0.0)
+    reference = characterise(cell, corner, waveform, Path(out) / "steps" / "reference", stepping=REFERENCE)
     errors = {}
     for arc, reference_arc in zip(found["timing"], reference["timing"]):
         for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
@@ -742,7 +771,7 @@ def main(argv=None):
     parser.add_argument("--waveform", action="store_true",
                         help="measure inv_1's edge and print it as [models] waveform")
     parser.add_argument("--step-check", action="store_true",
-                        help="compare each cell's tables with a run of 1000 steps on the input edge")
+                        help="compare each cell's tables with a reference of 1000 steps on the input edge, none over 1 ps")
     parser.add_argument("cells", nargs="*", default=library.LOGIC_CELLS)
     arguments = parser.parse_args(argv)
     started = time.monotonic()

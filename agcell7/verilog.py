@@ -35,6 +35,7 @@ class Model:
     trees: dict = field(default_factory=dict)  # output pin: parsed function
     paths: list = field(default_factory=list)
     entry: str = ""  # where the delays come from, for the specify comment
+    both_senses: bool = False  # an input reaches an output with either sense
     sources: list = field(default_factory=list)
 
 
@@ -138,17 +139,24 @@ def add_timing(model, lib, lib_path):
                 raise VerilogError(f"{model.cell}: {lib_path} has a timing arc from {pin} to {output}, "
                                    f"which its function does not use")
 
+        # An exclusive or has a timing group of each sense, and the path takes the slower of the two.
         for pin in expected:
-            tables = liberty.timing_tables(lib, model.cell, pin, output)
-            rise, fall = tables["cell_rise"], tables["cell_fall"]
-            if (rise.index_1, rise.index_2) != (fall.index_1, fall.index_2):
-                raise VerilogError(f"{model.cell} {pin} to {output}: cell_rise and cell_fall have different indices")
-            model.paths.append(PathDelay(pin, output,
-                                         entry_delay(model, pin, output, "cell_rise", rise),
-                                         entry_delay(model, pin, output, "cell_fall", fall)))
+            senses = list(dict.fromkeys(g.attributes.get("timing_sense") for g in pins[0].all("timing")
+                                        if g.attributes.get("related_pin") == pin))
+            delays = {"cell_rise": [], "cell_fall": []}
+            for sense in senses:
+                tables = liberty.timing_tables(lib, model.cell, pin, output, sense if len(senses) > 1 else None)
+                rise, fall = tables["cell_rise"], tables["cell_fall"]
+                if (rise.index_1, rise.index_2) != (fall.index_1, fall.index_2):
+                    raise VerilogError(f"{model.cell} {pin} to {output}: cell_rise and cell_fall have different indices")
+                for key, table in (("cell_rise", rise), ("cell_fall", fall)):
+                    delays[key].append(entry_delay(model, pin, output, key, table))
+            model.paths.append(PathDelay(pin, output, max(delays["cell_rise"]), max(delays["cell_fall"])))
             i, j = DELAY_ENTRY
             model.entry = (f"cell_rise and cell_fall of {lib.arguments[0]} at {rise.index_1[i]:g} ns "
                            f"input slew and {rise.index_2[j]:g} pF load")
+            if len(senses) > 1:
+                model.both_senses = True
     model.sources.insert(0, str(lib_path))
 
 
@@ -195,7 +203,10 @@ def module_text(model):
     if model.trees:
         lines += [""]
         lines += [f"    assign {pin} = {expression(model.trees[pin])};" for pin in model.outputs]
-        lines += ["", f"    // {model.entry}", "    specify"]
+        lines += ["", f"    // {model.entry}"]
+        if model.both_senses:
+            lines += ["    // Where an input has an arc of each sense, the path takes the slower of the two."]
+        lines += ["    specify"]
         lines += [f"        ({p.related} => {p.output}) = ({p.rise:.3f}, {p.fall:.3f});" for p in model.paths]
         lines += ["    endspecify"]
     lines += ["endmodule", "`endcelldefine"]

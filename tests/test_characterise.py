@@ -101,6 +101,42 @@ def test_lookup_between_points():
     assert TABLE.lookup(0.055, 0.00525) == pytest.approx((1 + 2 + 4 + 5) / 4)
 
 
+# TIME STEP
+
+def step_job(**stepping):
+    # A ramp whose 20% to 80% part takes 0.6 of its 1.5 time units, so the edge lasts 2.5 slews
+    waveform = characterise.Waveform(((0, 0), (0.3, 0.2), (0.9, 0.8), (1.5, 1)))
+    return Job(characterise.Cell(INV, ["A", "Y"], ["A"], ["Y"], {}, 2, Path("none")),
+               spice.Corner("made_up", "tt", 1.8, 25), waveform, Path("none"), **stepping)
+
+
+def step_run(slew, load):
+    return Run("g0", None, None, (0, 0), slew, load, 2.0)
+
+
+def test_step_follows_the_input_edge():
+    # 2.5 x 1 ns over 500 steps; the 10 fF output edge at drive 2 is 0.1 ns
+    assert characterise.time_step(step_job(), step_run(1.0, 0.01)) == pytest.approx(0.005)
+
+
+def test_step_follows_the_load_when_its_edge_is_longer():
+    # 20 ns/pF x 0.1 pF / drive 2 = 1 ns, against a 0.25 ns input edge
+    assert characterise.time_step(step_job(), step_run(0.1, 0.1)) == pytest.approx(0.002)
+
+
+def test_step_just_above_and_below_the_least_step():
+    job = step_job()
+    assert characterise.time_step(job, step_run(0.204, 0.0)) == pytest.approx(0.00102)
+    assert characterise.time_step(job, step_run(0.196, 0.0)) == pytest.approx(0.001)
+
+
+def test_reference_step_never_exceeds_1_ps():
+    job = step_job(**characterise.REFERENCE)
+    assert characterise.time_step(job, step_run(0.396, 0.1)) == pytest.approx(0.00099)
+    assert characterise.time_step(job, step_run(0.404, 0.1)) == pytest.approx(0.001)
+    assert characterise.time_step(job, step_run(0.01, 0.1)) == pytest.approx(0.000025)
+
+
 # ENERGY AND CHARGE
 
 def one_edge_job(values_state):
@@ -238,6 +274,35 @@ def test_waveform_is_the_measured_inv_1_edge(tmp_path):
     assert len(measured.points) == len(committed.points)
     for (t0, v0), (t1, v1) in zip(measured.points, committed.points):
         assert v0 == v1 and t0 == pytest.approx(t1, abs=0.15)
+
+
+# SINGLE-EDGE RUNS
+
+def test_single_edge_runs_equal_the_two_edge_run(tmp_path):
+    cell = characterise.describe_cell(INV, str(extracted()), SCHEMATIC)
+    waveform = characterise.read_waveform(ROOT / "signoff" / "agcell7.toml")
+    job = Job(cell, typical(), waveform, tmp_path / "run")
+    (arc,) = characterise.arcs(cell)
+    for name, input_edges in (("g0", (1, 2)), ("g1", (1,)), ("g2", (2,))):
+        job.runs.append(characterise.plan_run(name, cell, arc, arc.states[0], (2, 4), waveform, input_edges))
+    job.leakage = functions.states(cell.inputs)
+    values = characterise.simulate(job)
+    leakage = characterise.leakage_values(job, values)
+    both = characterise.edges(job, job.runs[0], values, leakage)
+    (rise,) = characterise.edges(job, job.runs[1], values, leakage)
+    (fall,) = characterise.edges(job, job.runs[2], values, leakage)
+    assert rise.input_rises and not rise.output_rises and not fall.input_rises and fall.output_rises
+    for single, pair in ((rise, both[0]), (fall, both[1])):
+        assert single.delay == pytest.approx(pair.delay, abs=1e-5)
+        assert single.slew == pytest.approx(pair.slew, abs=1e-5)
+        assert single.energy == pytest.approx(pair.energy, rel=0.01)
+        assert single.half_charge == pytest.approx(pair.half_charge, rel=0.01)
+
+
+def test_input_edge_follows_the_sense():
+    arc = characterise.Arc("A", "SUM", [State((("B", 0),)), State((("B", 1),))], {"!B": True, "B": False})
+    assert characterise.input_edge(arc, "!B", "rise") == 1 and characterise.input_edge(arc, "!B", "fall") == 2
+    assert characterise.input_edge(arc, "B", "rise") == 2 and characterise.input_edge(arc, "B", "fall") == 1
 
 
 # FAILURES

@@ -287,7 +287,8 @@ def test_truncated_lib(tmp_path, capsys, monkeypatch):
     lib = hand_made_lib(tmp_path / "whole.lib")
     text = lib.read_text()
     truncated = tmp_path / "truncated.lib"
-    truncated.write_text(text[:len(text) // 2])
+    lines = text.splitlines(keepends=True)
+    truncated.write_text("".join(lines[:len(lines) // 2]))
     assert re.search(r"truncated\.lib line \w+: expected", refusal(truncated, tmp_path / "verilog", capsys, monkeypatch))
 
 
