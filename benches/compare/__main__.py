@@ -1,0 +1,5 @@
+import sys
+
+from benches.compare.run import main
+
+sys.exit(main())

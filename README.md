@@ -18,12 +18,13 @@ The logic cells have Liberty at four corners in lib/ and Verilog models in veril
 
 ## Commands
 
-Run them from the repository's root on a machine of the project's kind. Both install the Python packages they need first.
+Run them from the repository's root on a machine of the project's kind. `make` and `make test` install the Python packages they need first.
 
 | Command | What it does |
 |---|---|
 | `make` | the main job: netlists, layouts, GDS and LEF of every cell into build/, the tap's own tie check and our pin-access check, characterisation of the logic cells at four corners with their Liberty and Verilog, then `signoff run signoff/agcell7.toml` and the pending list |
 | `make test` | the same, with the pytest tests before sign-off; CI runs this through `.ci/run` |
+| `make compare` | our adders against the kit's ha_1 and fa_1 on one testbench at every corner, into build/compare (doc/compare.rst) |
 
 Each stage prints its wall time and its run counts. `make update` copies the netlists, LEF, Liberty and Verilog just built over the committed ones in netlist/, lef/, lib/ and verilog/, and signoff's `rebuilt` check holds the two equal.
 
@@ -43,7 +44,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | cells/CELL/ | xschem schematic and symbol |
 | layout/ | one Python description per cell |
 | netlist/, lef/, lib/, verilog/ | committed views, generated |
-| benches/ | ngspice decks for signoff's benches, and the whole-path bench |
+| benches/ | ngspice decks for signoff's benches, the whole-path bench and the comparison with the kit |
 | signoff/ | configuration, locked limits, pending list |
 | tests/ | pytest tests, own cases, planted faults |
 | doc/ | template, cells, characterisation, design review, CI figures |
