@@ -234,11 +234,38 @@ VGND contact.
   and the COUT gate, which puts the bottom of the B contact at y = 0.975
   or above.
 - In 10 sites the COUT gate can sit at most 0.52 from that B gate. Its 0.86
-  pfet diffusion, one poly.7 overhang before the gate, then reaches within
-  0.235 of the B contact (licon.9), which caps the contact's top at
-  y = 1.05, about 0.1 short.
+  pfet diffusion, one poly.7 overhang before the gate, then starts 0.11 to
+  the right of the B contact. Magic measures licon.9 across that corner as
+  a straight line, which caps the contact's top at y = 1.077, 0.07 short.
 - In 11 sites the COUT gate sits 0.65 from the B gate and the right step
   0.325 from it, so the B contact rises to y = 1.10 to 1.27.
+
+We tried these further arrangements for 10 sites. None of them routes
+clean.
+
+- The right B contact at y = 0.855, its lowest. The nand run under it must
+  then climb over the VGND cover before the COUT gate, and that riser needs
+  about 0.41 between the B and VGND covers, which overlap.
+- The nand run taken round the left B contact, with xnor_shared moved onto
+  a met1 jumper low in the cell. Between the two nand runs one li level is
+  left (y = 1.09 to 1.26), and both the B wire and the A contact need it.
+- The nand n terminal joined to the right nand contact by a met1 jumper on
+  track 3. The A pin can then cross only on track 3 beside the jumper,
+  which pushes the right B contact and the nand contact 0.12 to the right
+  and leaves 0.135 for the COUT wire at the cell side (li.1).
+- The seven other gate orders that keep both outputs on the cell sides,
+  all 4.555 wide. In each, the xnor wire or an input pair has to get past
+  the nand or xnor output's n-to-p connection, and no li level is left to
+  take it round.
+- The nand2 series nfets and the oai21 series pfets in the same two
+  columns, which share a 0.36 pitch and leave 0.105 spare. The COUT
+  terminals then fall in the middle of the cell, and their wire separates
+  the A and B gates on its two sides.
+- Both inverters on one shared supply column, 4.44 wide. The COUT wire then
+  encloses both inverter gates. nand can reach its gate there on a poly
+  bar and xnor its gate on a jumper, but in every such order the xnor
+  terminals interleave with the nand terminals, which needs a second
+  crossing.
 
 Pins
 ----
