@@ -17,9 +17,9 @@ COMPARE_CELLS = $(sort $(subst =, ,$(COMPARE)) $(KIT_CELLS))
 
 .PHONY: all test setup views ties access extract characterise models compare pytest signoff pending update lock clean
 
-all: setup views ties access models signoff pending
+all: setup views ties access models compare signoff pending
 
-test: setup views ties access models pytest signoff pending
+test: setup views ties access models compare pytest signoff pending
 
 setup:
 	@command -v patch > /dev/null || (apt-get update -qq && apt-get install -y -qq patch > /dev/null)

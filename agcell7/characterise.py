@@ -28,7 +28,11 @@ SLEW_UPPER = 0.8
 # TRANSIENT
 STEPS_PER_EDGE = 500
 OUTPUT_EDGE_NS_PER_PF = 20.0  # per unit of drive
-LEAST_STEP_NS = 0.001
+
+# A step of exactly 1 ps falls on the input edges' breakpoints within rounding,
+# where ngspice aborts with its time step too small, so the least step and the
+# reference's largest sit just under 1 ps.
+LEAST_STEP_NS = 0.00099
 START_NS = 0.1
 SETTLE_NS = 0.3
 SETTLE_NS_PER_PF = 60.0  # per unit of drive, four time constants at ss_n40C_1v60
@@ -338,34 +342,39 @@ def input_edge(arc, key, direction):
     return 1 if (direction == "rise") == arc.senses[key] else 2
 
 
-def edge_source(pin, waveform):
-    """A source that rises at t1 and falls at t2 with the library's edge, scaled by sw_PIN."""
-    points = ["0 0"]
-    for start, rising in (("t1", True), ("t2", False)):
+def edge_points(waveform, t1, t2, slew, swing):
+    """Times and levels in s and V of an edge that rises by swing at t1 and falls back at t2."""
+    points = [(0.0, 0.0)]
+    for start, rising in ((t1, True), (t2, False)):
         for factor, share in waveform.scale():
-            level = share if rising else 1 - share
-            points.append(f"{{{start}+{factor:.6f}*slew}} {{sw_{pin}*vdd*{level:.6f}}}")
-    return f"vedge_{pin} e_{pin} 0 pwl({' '.join(points)})"
+            points.append(((start + factor * slew) * 1e-9, swing * (share if rising else 1 - share)))
+    return points
 
 
 def circuit(job):
+    """The cell, its supplies, a DC and an edge source on each input and a load on each output.
+
+    Each run sets the sources and loads with alter, which takes effect without the
+    reset that alterparam needs; a reset costs a full adder 0.25 s.
+    """
     cell = job.cell
     lines = [f"* {job.label()}"] + spice.header(job.corner)
     lines.append(f".include {cell.netlist.resolve()}")
-    lines.append(".param slew=0.1n t1=0.1n t2=1n")
-    for pin in cell.inputs:
-        lines.append(f".param lvl_{pin}=0 sw_{pin}=0")
-    for pin in cell.outputs:
-        lines.append(f".param cl_{pin}=1f")
     lines += ["vpwr vpwr 0 {vdd}", "vgnd vgnd 0 0"]
+    still = " ".join(f"{k}p 0" for k in range(len(edge_points(job.waveform, 0, 1, 1, 0))))
     for pin in cell.inputs:
-        lines.append(f"vdc_{pin} {pin} e_{pin} {{lvl_{pin}*vdd}}")
-        lines.append(edge_source(pin, job.waveform))
+        lines.append(f"vdc_{pin} {pin} e_{pin} 0")
+        lines.append(f"vedge_{pin} e_{pin} 0 pwl({still})")
     nodes = [SUPPLIES.get(port, port) for port in cell.ports]
     lines.append(f"xcell {' '.join(nodes)} {cell.name}")
     for pin in cell.outputs:
-        lines.append(f"cl_{pin} {pin} 0 {{cl_{pin}}}")
+        lines.append(f"cl_{pin} {pin} 0 1f")
     return lines
+
+
+def source_lines(pin, level, points):
+    values = " ".join(f"{number(t)} {number(v)}" for t, v in points)
+    return [f"alter @vdc_{pin}[dc] = {number(level)}", f"alter @vedge_{pin}[pwl] = [ {values} ]"]
 
 
 def number(value):
@@ -378,7 +387,7 @@ def time_step(job, run):
     A step bound to a fast input edge alone would hold the whole settling window to
     a fraction of a picosecond. At 20 ns/pF and 500 steps, the fastest 20% to 80%
     edge at the largest load (inv_1 falling at ff_n40C_1v95, 0.45 ns) still takes
-    over 100 steps, and 1 ps is an eighth of the fastest edge in the library.
+    over 100 steps, and 0.99 ps is an eighth of the fastest edge in the library.
     """
     edge = max(job.waveform.duration(run.slew), job.output_floor * run.load / job.cell.drive)
     step = max(edge / job.steps, job.least_step)
@@ -394,22 +403,20 @@ def stimulus_lines(job, title, switching, side, loads, slew, window, falling_fir
     t1 = START_NS
     t2 = t1 + window
     t3 = t2 + window
-    lines = [f"* {title}",
-             f"alterparam slew={number(slew * 1e-9)}",
-             f"alterparam t1={number(t1 * 1e-9)}",
-             f"alterparam t2={number(t2 * 1e-9)}"]
+    vdd = job.corner.vdd
+    lines = [f"* {title}"]
     for pin in job.cell.inputs:
         level = (1 if falling_first else 0) if pin == switching else side[pin]
-        lines.append(f"alterparam lvl_{pin}={level}")
-        lines.append(f"alterparam sw_{pin}={(-1 if falling_first else 1) if pin == switching else 0}")
+        swing = (-1 if falling_first else 1) if pin == switching else 0
+        lines += source_lines(pin, level * vdd, edge_points(job.waveform, t1, t2, slew, swing * vdd))
     for pin in job.cell.outputs:
-        lines.append(f"alterparam cl_{pin}={number(loads[pin] * 1e-12)}")
+        lines.append(f"alter @cl_{pin}[capacitance] = {number(loads[pin] * 1e-12)}")
     return lines, (t1, t2, t3)
 
 
 def transient(step, stop):
     # The run goes one step past the last window, where a find at its very end would fail.
-    return ["reset", f"tran {number(step * 1e-9)} {number((stop + step) * 1e-9)} 0 {number(step * 1e-9)}"]
+    return [f"tran {number(step * 1e-9)} {number((stop + step) * 1e-9)} 0 {number(step * 1e-9)}"]
 
 
 def run_lines(job, run):
@@ -470,8 +477,8 @@ def quiet_names(job, run):
 def leakage_lines(job, index, values):
     lines = [f"* leakage {functions.when(values)}"]
     for pin in job.cell.inputs:
-        lines += [f"alterparam lvl_{pin}={values[pin]}", f"alterparam sw_{pin}=0"]
-    lines += ["reset", "op", f"let leak{index} = -i(vpwr)", f'echo "@ leak{index} = $&leak{index}"']
+        lines += source_lines(pin, values[pin] * job.corner.vdd, edge_points(job.waveform, START_NS, 10, 1, 0))
+    lines += ["op", f"let leak{index} = -i(vpwr)", f'echo "@ leak{index} = $&leak{index}"']
     return lines
 
 
@@ -719,8 +726,8 @@ def characterise(cell_name, corner, waveform, out=OUT, extracted=EXTRACTED, sche
 
 # STEP CHECK
 
-# The reference takes 1000 steps on the input edge alone and never a step over 1 ps.
-REFERENCE = {"steps": 1000, "output_floor": 0.0, "least_step": 0.0, "most_step": 0.001}
+# The reference takes 1000 steps on the input edge alone and never a step over 0.99 ps.
+REFERENCE = {"steps": 1000, "output_floor": 0.0, "least_step": 0.0, "most_step": LEAST_STEP_NS}
 TOLERANCE_SHARE = 0.05  # signoff's arcs: 5% or 2 ps
 TOLERANCE_FLOOR_NS = 0.002
 
@@ -771,7 +778,7 @@ def main(argv=None):
     parser.add_argument("--waveform", action="store_true",
                         help="measure inv_1's edge and print it as [models] waveform")
     parser.add_argument("--step-check", action="store_true",
-                        help="compare each cell's tables with a reference of 1000 steps on the input edge, none over 1 ps")
+                        help="compare each cell's tables with a reference of 1000 steps on the input edge, none over 0.99 ps")
     parser.add_argument("cells", nargs="*", default=library.LOGIC_CELLS)
     arguments = parser.parse_args(argv)
     started = time.monotonic()

@@ -126,14 +126,14 @@ def test_step_follows_the_load_when_its_edge_is_longer():
 
 def test_step_just_above_and_below_the_least_step():
     job = step_job()
-    assert characterise.time_step(job, step_run(0.204, 0.0)) == pytest.approx(0.00102)
-    assert characterise.time_step(job, step_run(0.196, 0.0)) == pytest.approx(0.001)
+    assert characterise.time_step(job, step_run(0.2, 0.0)) == pytest.approx(0.001)
+    assert characterise.time_step(job, step_run(0.196, 0.0)) == pytest.approx(0.00099)
 
 
-def test_reference_step_never_exceeds_1_ps():
+def test_reference_step_stays_under_1_ps():
     job = step_job(**characterise.REFERENCE)
-    assert characterise.time_step(job, step_run(0.396, 0.1)) == pytest.approx(0.00099)
-    assert characterise.time_step(job, step_run(0.404, 0.1)) == pytest.approx(0.001)
+    assert characterise.time_step(job, step_run(0.392, 0.1)) == pytest.approx(0.00098)
+    assert characterise.time_step(job, step_run(0.4, 0.1)) == pytest.approx(0.00099)
     assert characterise.time_step(job, step_run(0.01, 0.1)) == pytest.approx(0.000025)
 
 

@@ -46,14 +46,18 @@ def hand_made(cell, rise_scale, fall_scale):
     for pin, text in outputs.items():
         tree = functions.parse(text)
         for related in [p for p in inputs if p in functions.pins(tree)]:
+            # An exclusive or has a group of each sense, the negative one slower on the rise only
+            found = sense(tree, related, inputs)
+            senses = ["positive_unate", "negative_unate"] if found == "non_unate" else [found]
             offset = 0.001 * (len(timing) + 1)
-            timing.append({
-                "related_pin": related, "pin": pin, "timing_sense": sense(tree, related, inputs),
-                "states": {"rise": "-", "fall": "-"},
-                "tables": {"cell_rise": grid(rise_scale, offset), "rise_transition": grid(1.5, 0),
-                           "cell_fall": grid(fall_scale, offset), "fall_transition": grid(1.2, 0),
-                           "rise_power": grid(0.01, 0), "fall_power": grid(0.01, 0)},
-            })
+            for k, each in enumerate(senses):
+                timing.append({
+                    "related_pin": related, "pin": pin, "timing_sense": each,
+                    "states": {"rise": "-", "fall": "-"},
+                    "tables": {"cell_rise": grid(rise_scale, offset + 0.01 * k), "rise_transition": grid(1.5, 0),
+                               "cell_fall": grid(fall_scale, offset - 0.0005 * k), "fall_transition": grid(1.2, 0),
+                               "rise_power": grid(0.01, 0), "fall_power": grid(0.01, 0)},
+                })
     return {
         "cell": cell, "corner": CORNER.name, "vdd": CORNER.vdd, "temp": CORNER.temp,
         "drive": library.drive(cell),
@@ -188,14 +192,34 @@ def test_path_delays_are_the_named_entry(tmp_path, rise_scale, fall_scale):
     for cell in library.LOGIC_CELLS:
         paths = {(related, output): (rise, fall)
                  for related, output, rise, fall in PATH_DELAY.findall(written[f"{cell}.v"].read_text())}
-        arcs = [(timing.attributes["related_pin"], pin.arguments[0])
-                for pin in lib.one("cell", cell).all("pin") for timing in pin.all("timing")]
-        assert sorted(paths) == sorted(arcs), cell
-        for related, output in arcs:
-            tables = liberty.timing_tables(lib, cell, related, output)
-            rise, fall = tables["cell_rise"].values[i][j], tables["cell_fall"].values[i][j]
+        groups = [(timing.attributes["related_pin"], pin.arguments[0], timing.attributes["timing_sense"])
+                  for pin in lib.one("cell", cell).all("pin") for timing in pin.all("timing")]
+        assert sorted(paths) == sorted({(related, output) for related, output, _ in groups}), cell
+        for related, output in paths:
+            senses = [each for r, o, each in groups if (r, o) == (related, output)]
+            rises, falls = [], []
+            for each in senses:
+                tables = liberty.timing_tables(lib, cell, related, output, each if len(senses) > 1 else None)
+                rises.append(tables["cell_rise"].values[i][j])
+                falls.append(tables["cell_fall"].values[i][j])
+            rise, fall = max(rises), max(falls)
             assert (rise > fall) == (rise_scale > fall_scale)
             assert paths[(related, output)] == (f"{rise:.3f}", f"{fall:.3f}"), f"{cell} {related} to {output}"
+
+
+def test_exclusive_or_path_takes_the_slower_sense(tmp_path):
+    lib_path, written = models(tmp_path)
+    tables = {sense: liberty.timing_tables(liberty.read(lib_path), "agcell7__ha_1", "A", "SUM", sense)
+              for sense in ("positive_unate", "negative_unate")}
+    i, j = verilog.DELAY_ENTRY
+    rise = {sense: t["cell_rise"].values[i][j] for sense, t in tables.items()}
+    fall = {sense: t["cell_fall"].values[i][j] for sense, t in tables.items()}
+    # The negative group is slower on the rise and faster on the fall
+    assert rise["negative_unate"] > rise["positive_unate"] and fall["negative_unate"] < fall["positive_unate"]
+    text = written["agcell7__ha_1.v"].read_text()
+    expected = f"(A => SUM) = ({rise['negative_unate']:.3f}, {fall['positive_unate']:.3f});"
+    assert expected in text
+    assert "slower of the two" in text
 
 
 @pytest.mark.parametrize("rise_scale, fall_scale", [(3.0, 2.0), (2.0, 3.0)], ids=["rise_larger", "fall_larger"])
