@@ -27,7 +27,7 @@ SLEW_UPPER = 0.8
 
 # TRANSIENT
 STEPS_PER_EDGE = 500
-OUTPUT_EDGE_NS_PER_PF = 20.0  # per unit of drive
+OUTPUT_EDGE_NS_PER_PF = 40.0  # per unit of drive
 
 # A step of exactly 1 ps falls on the input edges' breakpoints within rounding,
 # where ngspice aborts with its time step too small, so the least step and the
@@ -385,9 +385,9 @@ def time_step(job, run):
     """A fixed share of the longer of the input edge and an output edge set by the load, and no less than least_step.
 
     A step bound to a fast input edge alone would hold the whole settling window to
-    a fraction of a picosecond. At 20 ns/pF and 500 steps, the fastest 20% to 80%
+    a fraction of a picosecond. At 40 ns/pF and 500 steps, the fastest 20% to 80%
     edge at the largest load (inv_1 falling at ff_n40C_1v95, 0.45 ns) still takes
-    over 100 steps, and 0.99 ps is an eighth of the fastest edge in the library.
+    over 50 steps, and 0.99 ps is an eighth of the fastest edge in the library.
     """
     edge = max(job.waveform.duration(run.slew), job.output_floor * run.load / job.cell.drive)
     step = max(edge / job.steps, job.least_step)

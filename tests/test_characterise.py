@@ -115,13 +115,13 @@ def step_run(slew, load):
 
 
 def test_step_follows_the_input_edge():
-    # 2.5 x 1 ns over 500 steps; the 10 fF output edge at drive 2 is 0.1 ns
+    # 2.5 x 1 ns over 500 steps; the 10 fF output edge at drive 2 is 0.2 ns
     assert characterise.time_step(step_job(), step_run(1.0, 0.01)) == pytest.approx(0.005)
 
 
 def test_step_follows_the_load_when_its_edge_is_longer():
-    # 20 ns/pF x 0.1 pF / drive 2 = 1 ns, against a 0.25 ns input edge
-    assert characterise.time_step(step_job(), step_run(0.1, 0.1)) == pytest.approx(0.002)
+    # 40 ns/pF x 0.1 pF / drive 2 = 2 ns, against a 0.25 ns input edge
+    assert characterise.time_step(step_job(), step_run(0.1, 0.1)) == pytest.approx(0.004)
 
 
 def test_step_just_above_and_below_the_least_step():
