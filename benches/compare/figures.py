@@ -94,10 +94,21 @@ def largest_capacitance(figures):
     return max(values)
 
 
+def resistance(figures, edge):
+    """The largest output resistance in kohm for the edge, over every output; absent without Liberty."""
+    found = figures.get("drive_kohm", ERROR)
+    if not isinstance(found, dict):
+        return found
+    values = [value for name, value in found.items() if name.endswith(" " + edge)]
+    return max(values) if values else ERROR
+
+
 RATIOS = (("area", lambda f: f["area_um2"]),
           ("worst_delay", lambda f: f["worst_delay_ps"]),
           ("energy", lambda f: f["energy_fj"]),
-          ("largest_capacitance", largest_capacitance))
+          ("largest_capacitance", largest_capacitance),
+          ("fall_resistance", lambda f: resistance(f, "fall")),
+          ("rise_resistance", lambda f: resistance(f, "rise")))
 
 
 def ratios(ours, kit):

@@ -8,8 +8,9 @@ from pathlib import Path
 from agcell7 import characterise, functions, spice
 from agcell7.characterise import CharacterisationError
 from agcell7.spice import SimulationError
-from benches.compare import area, bench, figures
+from benches.compare import area, bench, drive, figures
 from benches.compare.area import AreaError
+from benches.compare.drive import DriveError
 from benches.compare.bench import BenchError
 
 OUT = "build/compare"
@@ -51,8 +52,11 @@ def run_corner(cells, corner, waveform, folder, extracted, steps):
 
 
 def compare(cells, corners, netlists, out, workers, extracted=bench.EXTRACTED, lef=area.OURS, kit_lef=None,
-            config=characterise.CONFIG, steps=bench.STEPS_PER_EDGE):
-    """Figures of every cell at every corner, with every miss and error; a corner that fails leaves the others."""
+            config=characterise.CONFIG, steps=bench.STEPS_PER_EDGE, libs=drive.OURS, kit_libs=None):
+    """Figures of every cell at every corner, with every miss and error; a corner that fails leaves the others.
+
+    With libs None, no drive is read from Liberty, for netlists that have none.
+    """
     errors, areas, described = [], {}, []
     for name in cells:
         try:
@@ -87,8 +91,14 @@ def compare(cells, corners, netlists, out, workers, extracted=bench.EXTRACTED, l
                 continue
             print(f"compare: {len(described)} cells at {corner.name} in {seconds:.1f} s", file=sys.stderr)
             for cell, (measured, missed) in zip(described, found):
-                results.setdefault(cell.name, {})[corner.name] = figures.cell_figures(
-                    cell, corner, measured, missed, areas[cell.name])
+                figure = figures.cell_figures(cell, corner, measured, missed, areas[cell.name])
+                if libs:
+                    try:
+                        figure["drive_kohm"] = drive.drive(cell.name, corner.name, libs, kit_libs)
+                    except DriveError as error:
+                        figure["drive_kohm"] = figures.ERROR
+                        errors.append(f"drive: {error}")
+                results.setdefault(cell.name, {})[corner.name] = figure
                 misses += missed
     return results, misses, errors
 
@@ -106,6 +116,10 @@ def capacitance_text(figure):
                      for pin, edges in figure["capacitance_ff"].items())
 
 
+def drive_text(figure):
+    return f"{shown(figures.resistance(figure, 'fall'), 2)}/{shown(figures.resistance(figure, 'rise'), 2)}"
+
+
 def table(results, pairs, corners, misses, errors):
     lines = []
     for corner in corners:
@@ -113,9 +127,10 @@ def table(results, pairs, corners, misses, errors):
         if not rows:
             continue
         lines += [f"{corner.name}", ""]
-        header = ("cell", "area um2", "worst delay ps", "energy fJ", "input fF rise/fall", "worst arc")
+        header = ("cell", "area um2", "worst delay ps", "energy fJ", "input fF rise/fall", "kohm fall/rise",
+                  "worst arc")
         body = [(cell, shown(f["area_um2"], 3), shown(f["worst_delay_ps"]), shown(f["energy_fj"], 2),
-                 capacitance_text(f), f["worst_arc"]) for cell, f in rows]
+                 capacitance_text(f), drive_text(f), f["worst_arc"]) for cell, f in rows]
         widths = [max(len(row[k]) for row in [header] + body) for k in range(len(header))]
         for row in [header] + body:
             lines.append("  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip())
@@ -158,6 +173,8 @@ def main(argv=None):
     parser.add_argument("--kit-lef", help="the kit's LEF; default: the one under $PDK_ROOT")
     parser.add_argument("--config", default=characterise.CONFIG, help="configuration holding [models] waveform")
     parser.add_argument("--steps", type=int, default=bench.STEPS_PER_EDGE, help="steps on the driver's input edge")
+    parser.add_argument("--lib", default=drive.OURS, help="our Liberty, {corner} standing for the corner's name")
+    parser.add_argument("--kit-lib", help="the kit's Liberty, {corner} standing for the corner's name")
     parser.add_argument("--out", default=OUT)
     arguments = parser.parse_args(argv)
     started = time.monotonic()
@@ -169,7 +186,8 @@ def main(argv=None):
         print(f"error: compare: {error}", file=sys.stderr)
         return 1
     results, misses, errors = compare(cells, corners, netlists, arguments.out, arguments.workers, arguments.extracted,
-                                      arguments.lef, arguments.kit_lef, arguments.config, arguments.steps)
+                                      arguments.lef, arguments.kit_lef, arguments.config, arguments.steps,
+                                      arguments.lib, arguments.kit_lib)
     settings = {"driver": bench.DRIVER, "load": f"{bench.LOAD_COUNT} x {bench.LOAD} A", "netlists": netlists,
                 "source_slew_ns": bench.SOURCE_SLEW_NS, "window_ns": bench.WINDOW_NS,
                 "steps_per_edge": arguments.steps}

@@ -18,6 +18,47 @@ devices in all.
 Every nfet is 0.43 um. The nand2 and oai21 pfets are 0.64 um and the output
 pfets 0.86 um.
 
+Sizing
+------
+
+We started from the pull-up-twice-pull-down rule, Wp = 2 Wn, taken from
+section "PDP Product" of the journal paper "Power, delay and power-delay
+product of parallel multipliers built from SERF, 10T and 28T full adders".
+The outputs keep the single-fold inverter of inv_1, 0.43/0.86 um, so each
+output stays in one column.
+
+The inner pfets were then set by ``python3 -m benches.core_width``, which
+runs the schematic netlist with all five inner pfets at 0.43, 0.64 and
+0.86 um on the comparison bench (doc/compare.rst) at tt_025C_1v80. The run
+below was made on commit 730e101.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Inner pfets, um
+     - Worst delay, ps
+     - Energy, fJ
+     - Product, fJ ns
+   * - 0.43
+     - 194.1
+     - 16.78
+     - 3.257
+   * - 0.64
+     - 176.7
+     - 18.34
+     - 3.241
+   * - 0.86
+     - 172.1
+     - 19.85
+     - 3.416
+
+0.64 um gives the least product of energy and delay, and 9% less delay
+than 0.43 um for 9% more energy. The 2:1 width of 0.86 um buys 3% of delay
+for 8% of energy. We have not repeated the sweep after extraction, which
+would need three layouts. The extracted cell's figures are in
+doc/results/comparison.rst.
+
 Device sizes
 ------------
 
