@@ -42,7 +42,7 @@ def study(cells, widths, corner, out, workers):
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(body)
             results, misses, errors = run.compare([cell], [corner], {cell: str(path)},
-                                                  Path(out) / f"{cell}_{width:g}", workers)
+                                                  Path(out) / f"{cell}_{width:g}", workers, libs=None)
             # The study reads no area, and a cell not yet drawn has no LEF.
             errors = [error for error in errors if not error.startswith("area:")]
             if misses or errors:
