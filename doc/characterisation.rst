@@ -80,20 +80,32 @@ give two arcs, one positive and one negative unate, as the kit's xor2
 does. Where an arc has more than one side state, each is screened at three
 grid points (the first, middle and last slew with the matching load), and
 the state with the largest summed delay is run on the full grid, for the
-output's rise and fall apart. inv_1, and2_1 and buf_2 have one side state
-for each arc, so no screening runs are made for them.
+output's rise and fall apart. inv_1, and2_1, buf_2 and ha_1 have one side
+state for each arc. fa_28t_1 has two for each arc, so it makes 54
+screening runs a corner.
 
 One transient gives both edges of a grid point. The input rises, the output
-settles, the input falls, and the output settles again. Each window is the
-input edge plus 0.3 ns plus 60 ns per pF of load per unit of drive, about
-four time constants of the slowest output at ss_n40C_1v60, and the output
-must end each window within 2% of its rail.
+settles, the input falls, and the output settles again. Where a side state
+is the slowest for one output edge only, its runs hold that edge alone, and
+an input that falls starts high from a DC operating point. Each window is
+the input edge plus 0.3 ns plus 60 ns per pF of load per unit of drive,
+about four time constants of the slowest output at ss_n40C_1v60, and the
+output must end each window within 2% of its rail.
 
-The time step is bounded to a 500th of the longer of the input edge and a
-floor of 5 ns per pF of load per unit of drive. The floor lies below the
-output edge of every cell at every corner. Without it, a step bound to the
-10 ps input edge alone would hold the settling tail of the largest load to
-0.04 ps.
+The time step is a 500th of the longer of the input edge and an output edge
+of 40 ns per pF of load per unit of drive, and never less than 0.99 ps.
+
+- A step bound to the 10 ps input edge alone would hold the whole window
+  to 0.04 ps.
+- At the largest load, the fastest 20% to 80% output edge in the library
+  (inv_1 falling at ff_n40C_1v95, 0.45 ns) still takes over 50 steps.
+- A step of exactly 1 ps fell on the input edges' breakpoints within
+  rounding, where ngspice stopped with its time step too small, so the
+  least step sits just under it.
+
+Each run sets its sources and loads with ngspice's ``alter``. The
+``alterparam`` and ``reset`` used before re-read the circuit, which cost
+fa_28t_1 0.25 s a run.
 
 Capacitance, energy and leakage
 -------------------------------

@@ -88,6 +88,41 @@ endmodule
 `endcelldefine
 
 `celldefine
+module agcell7__ha_1 (
+    input  A,
+    input  B,
+    output COUT,
+    output SUM
+`ifdef USE_POWER_PINS
+  , inout  VPWR,
+    inout  VGND,
+    inout  VPB,
+    inout  VNB
+`endif
+);
+
+`ifndef USE_POWER_PINS
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+
+    assign COUT = A & B;
+    assign SUM = A ^ B;
+
+    // cell_rise and cell_fall of agcell7_tt_025C_1v80 at 0.122 ns input slew and 0.007 pF load
+    // Where an input has an arc of each sense, the path takes the slower of the two.
+    specify
+        (A => COUT) = (0.186, 0.188);
+        (B => COUT) = (0.185, 0.200);
+        (A => SUM) = (0.246, 0.233);
+        (B => SUM) = (0.268, 0.231);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module agcell7__tap_1 (
 `ifdef USE_POWER_PINS
     inout  VPWR,
