@@ -738,10 +738,10 @@ def table_error(table, reference):
                for row, reference_row in zip(table, reference) for x, y in zip(row, reference_row))
 
 
-def step_check(cell, corner, waveform, out=OUT):
+def step_check(cell, corner, waveform, out=OUT, extracted=EXTRACTED):
     """The delay and slew tables at the library's step against the reference step."""
-    found = characterise(cell, corner, waveform, Path(out) / "steps" / "library")
-    reference = characterise(cell, corner, waveform, Path(out) / "steps" / "reference", stepping=REFERENCE)
+    found = characterise(cell, corner, waveform, Path(out) / "steps" / "library", extracted)
+    reference = characterise(cell, corner, waveform, Path(out) / "steps" / "reference", extracted, stepping=REFERENCE)
     errors = {}
     for arc, reference_arc in zip(found["timing"], reference["timing"]):
         for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
@@ -754,13 +754,13 @@ def result_path(out, corner, cell):
     return Path(out) / corner / f"{cell}.json"
 
 
-def characterise_all(cells, corners, workers, out=OUT, config=CONFIG):
+def characterise_all(cells, corners, workers, out=OUT, config=CONFIG, extracted=EXTRACTED):
     waveform = read_waveform(config)
     jobs = [(cell, corner) for corner in corners for cell in cells]
 
     def one(item):
         cell, corner = item
-        result = characterise(cell, corner, waveform, out)
+        result = characterise(cell, corner, waveform, out, extracted)
         path = result_path(out, corner.name, cell)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(result, indent=1) + "\n")
@@ -774,6 +774,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m agcell7.characterise")
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--out", default=OUT)
+    parser.add_argument("--extracted", default=EXTRACTED,
+                        help="netlist of each cell, {cell} standing for its name; default: signoff extract's")
     parser.add_argument("--corner", action="append", help="a corner's name; default: every locked corner")
     parser.add_argument("--waveform", action="store_true",
                         help="measure inv_1's edge and print it as [models] waveform")
@@ -788,7 +790,8 @@ def main(argv=None):
             waveform = read_waveform()
             for corner in corners:
                 for cell in arguments.cells:
-                    errors, seconds, reference_seconds = step_check(cell, corner, waveform, arguments.out)
+                    errors, seconds, reference_seconds = step_check(cell, corner, waveform, arguments.out,
+                                                                    arguments.extracted)
                     worst = max(errors, key=errors.get)
                     print(f"{cell} {corner.name}: worst {worst}, {errors[worst]:.3f} of signoff's tolerance; "
                           f"{seconds} s against {reference_seconds} s")
@@ -800,7 +803,8 @@ def main(argv=None):
         corners = spice.corners()
         if arguments.corner:
             corners = [spice.corner(name) for name in arguments.corner]
-        results = characterise_all(arguments.cells, corners, arguments.workers, arguments.out)
+        results = characterise_all(arguments.cells, corners, arguments.workers, arguments.out,
+                                   extracted=arguments.extracted)
     except (CharacterisationError, SimulationError, functions.FunctionError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
