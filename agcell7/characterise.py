@@ -607,7 +607,7 @@ def leakage_values(job, values):
 # CHARACTERISATION
 
 def screen(cell, corner, waveform, folder, stepping):
-    """The slowest side state of each arc and output edge, from three grid points."""
+    """The slowest side state of each arc and output edge, from three grid points, with the screened delays."""
     choices = {}
     job = Job(cell, corner, waveform, Path(folder) / "screen", **stepping)
     for arc in arcs(cell):
@@ -620,7 +620,7 @@ def screen(cell, corner, waveform, folder, stepping):
                 name = f"s{len(job.runs)}"
                 job.runs.append(plan_run(name, cell, arc, state, point, waveform))
     if not job.runs:
-        return choices, 0
+        return choices, 0, {}
     job.leakage = functions.states(cell.inputs)
     values = simulate(job)
     leakage = leakage_values(job, values)
@@ -632,7 +632,8 @@ def screen(cell, corner, waveform, folder, stepping):
             delays.setdefault(key, {}).setdefault(direction, {}).setdefault(run.state.key, []).append(edge.delay)
     for key, by_edge in delays.items():
         choices[key] = {direction: slowest(by_state) for direction, by_state in by_edge.items()}
-    return choices, len(job.runs)
+    screened = {" ".join(key): by_edge for key, by_edge in delays.items()}
+    return choices, len(job.runs), screened
 
 
 def grid(values):
@@ -645,7 +646,7 @@ def characterise(cell_name, corner, waveform, out=OUT, extracted=EXTRACTED, sche
     cell = describe_cell(cell_name, extracted, schematic)
     folder = Path(out) / corner.name / cell.name
     stepping = stepping or {}
-    choices, screened = screen(cell, corner, waveform, folder, stepping)
+    choices, screened, screened_delays = screen(cell, corner, waveform, folder, stepping)
 
     job = Job(cell, corner, waveform, folder / "grid", **stepping)
     job.leakage = functions.states(cell.inputs)
@@ -719,6 +720,7 @@ def characterise(cell_name, corner, waveform, out=OUT, extracted=EXTRACTED, sche
         "leakage_nw": leakage,
         "timing": timing,
         "input_power": input_power,
+        "screening_ns": screened_delays,
         "runs": {"screen": screened, "grid": len(job.runs), "quiet": len(job.quiet), "leakage": len(job.leakage)},
         "seconds": round(time.monotonic() - started, 1),
     }

@@ -282,10 +282,10 @@ Time step check
 
 ``python3 -m agcell7.characterise --step-check`` characterises a cell twice,
 at the library's step and at a reference step of a thousandth of the input
-edge with no output floor, and prints the worst difference of its delay and
-slew tables over signoff's tolerance, the larger of 5% and 2 ps.
-The run below was made with the code of commit eee2944, at
-ss_n40C_1v60 and tt_025C_1v80.
+edge, never over 0.99 ps and with no output edge, and prints the worst
+difference of its delay and slew tables over signoff's tolerance, the
+larger of 5% and 2 ps. The runs below were made with the code of commit
+886938e.
 
 .. list-table::
    :header-rows: 1
@@ -295,35 +295,42 @@ ss_n40C_1v60 and tt_025C_1v80.
      - Corner
      - Worst table
      - Share of the tolerance
-   * - inv_1
-     - ss_n40C_1v60
-     - A to Y fall_transition
-     - 0.004
-   * - and2_1
-     - ss_n40C_1v60
-     - B to X rise_transition
-     - 0.117
-   * - buf_2
-     - ss_n40C_1v60
-     - A to X rise_transition
-     - 0.072
-   * - inv_1
-     - tt_025C_1v80
-     - A to Y fall_transition
-     - 0.009
    * - and2_1
      - tt_025C_1v80
      - A to X rise_transition
-     - 0.106
-   * - buf_2
-     - tt_025C_1v80
+     - 0.123
+   * - and2_1
+     - ff_n40C_1v95
      - A to X rise_transition
-     - 0.125
+     - 0.182
+   * - ha_1
+     - tt_025C_1v80
+     - B to SUM rise_transition
+     - 0.397
+   * - ha_1
+     - ff_n40C_1v95
+     - A to SUM rise_transition
+     - 0.411
 
-The same check at commit ffed3fa, with 200 steps an edge, gave 0.84 for
-and2_1's B to X rise transition at ss_n40C_1v60, at the 1.5 ns slew and the
-smallest load. There the output edge is 54 ps long and the step bound to
-the input edge was 17 ps, so we raised the count to 500.
+The worst entries of ha_1 lie at the 1.5 ns slew and the two smallest
+loads. There the step is 6.6 ps, bound to the input edge, while SUM's
+20% to 80% edge is 20 to 30 ps, and the slews read 0.7 to 0.8 ps long.
+
+We tried two other settings in runs on the working tree before commit
+730e101, whose results were not kept.
+
+- 250 steps an edge with the 40 ns/pF output edge reached 0.80 of the
+  tolerance on and2_1 and 1.87 on ha_1 against the same references, at the
+  same slow-slew points.
+- On ha_1's schematic netlist at tt_025C_1v80, the earlier rule (5 ns/pF
+  and no least step) and a 20 ns/pF output edge with the least step gave
+  tables within 0.022 of the tolerance of each other. The earlier rule took
+  232 s and the new one 86 s.
+
+Under the earlier rule of commit eee2944, with 500 steps, the worst was
+0.125 (buf_2 at tt_025C_1v80). With 200 steps, at commit ffed3fa, and2_1
+reached 0.84 at ss_n40C_1v60, at the 1.5 ns slew and the smallest load,
+which is why the count is 500.
 
 Run counts and stage times
 --------------------------
