@@ -414,6 +414,11 @@ def stimulus_lines(job, title, switching, side, loads, slew, window, falling_fir
     return lines, (t1, t2, t3)
 
 
+# ngspice keeps every transient's vectors; a full adder's reference runs reached
+# 12 GB before the system stopped them, so each run's are dropped once printed.
+FREE = ["destroy all"]
+
+
 def transient(step, stop):
     # The run goes one step past the last window, where a find at its very end would fail.
     return [f"tran {number(step * 1e-9)} {number((stop + step) * 1e-9)} 0 {number(step * 1e-9)}"]
@@ -450,7 +455,7 @@ def run_lines(job, run):
         ]
         for quantity in QUANTITIES:
             lines.append(f'echo "@ {name}_{quantity} = $&{name}_{quantity}"')
-    return lines
+    return lines + FREE
 
 
 def quiet_lines(job, run):
@@ -466,7 +471,7 @@ def quiet_lines(job, run):
         for k, pin in enumerate(cell.outputs):
             lines.append(f"meas tran {name}_v{k} find v({pin}) at={number(end * 1e-9)}")
             lines.append(f'echo "@ {name}_v{k} = $&{name}_v{k}"')
-    return lines
+    return lines + FREE
 
 
 def quiet_names(job, run):

@@ -23,9 +23,9 @@ Run them from the repository's root on a machine of the project's kind. `make` a
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: netlists, layouts, GDS and LEF of every cell into build/, the tap's own tie check and our pin-access check, characterisation of the logic cells at four corners with their Liberty and Verilog, then `signoff run signoff/agcell7.toml` and the pending list |
+| `make` | the main job: netlists, layouts, GDS and LEF of every cell into build/, the tap's own tie check and our pin-access check, characterisation of the logic cells at four corners with their Liberty and Verilog, the comparison with the kit's cells, then `signoff run signoff/agcell7.toml` and the pending list |
 | `make test` | the same, with the pytest tests before sign-off; CI runs this through `.ci/run` |
-| `make compare` | our adders against the kit's ha_1 and fa_1 on one testbench at every corner, into build/compare (doc/compare.rst) |
+| `make compare` | our adders against the kit's ha_1 and fa_1 on one testbench at every corner, into build/compare (doc/compare.rst, results in doc/results/comparison.rst) |
 
 Each stage prints its wall time and its run counts. `make update` copies the netlists, LEF, Liberty and Verilog just built over the committed ones in netlist/, lef/, lib/ and verilog/, and signoff's `rebuilt` check holds the two equal.
 
