@@ -61,11 +61,12 @@ def cell_lef(cell, source):
     for port in cell.ports:
         lines += pin_lines(cell, port)
 
+    # A signal pin is its li1 alone, so met1 on a signal net is an obstruction like any other
     pins = set(cell.inputs) | set(cell.outputs)
     obstruction = []
     for layer in ("li1", "met1"):
         boxes = [s.box for s in cell.shapes if s.layer == layer and not (
-            s.net in pins or (layer == "met1" and s.net in ("VGND", "VPWR")))]
+            (layer == "li1" and s.net in pins) or (layer == "met1" and s.net in ("VGND", "VPWR")))]
         if boxes:
             obstruction += rect_lines(layer, boxes, "    ")
     if obstruction:

@@ -340,6 +340,18 @@ def test_pin_rectangles_equal_layout_pins(cell, built):
     assert not problems, "\n".join(problems)
 
 
+def test_met1_on_a_signal_net_is_an_obstruction():
+    cell = Cell("agcell7__inv_1", sites=3, inputs=("A",), outputs=("Y",))
+    cell.pin((145, 765, 315, 1025), "A")
+    cell.pin((605, 765, 775, 1025), "Y")
+    cell.add("met1", (100, 1120, 900, 1260), "A")
+    text = lef.cell_lef(cell, "tests/test_lef.py")
+    obstruction = text.split("  OBS", 1)[1]
+    assert "LAYER met1 ;" in obstruction and "RECT 0.1 1.12 0.9 1.26 ;" in obstruction
+    pin = text.split("  PIN A", 1)[1].split("  END A", 1)[0]
+    assert "met1" not in pin
+
+
 # PLANTED BUGS
 
 WRITER = """
