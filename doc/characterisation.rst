@@ -182,10 +182,12 @@ Results
 -------
 
 The figures below come from the CI run of ``.ci/run`` in a clean clone of
-commit 2221265 on 2026-12-19, on an 8-core machine with ``WORKERS=2``.
+commit cf18302 on 2026-12-20, on an 8-core machine with ``WORKERS=2``. The
+whole-path delays are the same to 0.1 ps as in the run of commit 2221265,
+before the time step rule changed.
 
-signoff's models checks passed for inv_1, and2_1 and buf_2 at all four
-corners.
+signoff's models checks passed for inv_1, and2_1, buf_2 and ha_1 at all
+four corners.
 
 .. list-table::
    :header-rows: 1
@@ -195,15 +197,15 @@ corners.
      - Items
      - What signoff simulated again
    * - logic
-     - 24 passed
+     - 45 passed, and the tap's bench open
      - every input vector of each cell against its Verilog model and its
        Liberty function, at each corner
    * - liberty
-     - 79 passed
+     - 100 passed
      - OpenSTA and Yosys read the four files with no warning, and pins,
        areas, conditions and arcs agree with the other views
    * - arcs
-     - 136 passed
+     - 263 passed
      - delay and slew tables at one grid point, capacitance, leakage states
        and the rise plus fall energy of each output arc and of each input
        edge that moves no output, against fresh ngspice runs
@@ -258,7 +260,7 @@ ps, from the source's 50% crossing to buf_2's output.
 
 The table gives every case at tt and the worst case of each other corner;
 build/signoff/agcell7/spec/whole_path/CORNER/command.log holds all 16. The
-worst error ratio is 0.924, at ss_n40C_1v60 with a rising input at 650 ps.
+worst error ratio is 0.923, at ss_n40C_1v60 with a rising input at 650 ps.
 The Liberty sum is slow in 12 of the 16 cases, most at the 650 ps source,
 where inv_1's real output edge has another shape from the library's at the
 same 20% to 80% time.
@@ -346,22 +348,30 @@ Run counts and stage times
    * - inv_1
      - 49
      - 2
-     - 13.0
+     - 8.8
    * - and2_1
      - 98, and 14 with no output moving
      - 4
-     - 45.0
+     - 16.1
    * - buf_2
      - 49
      - 2
-     - 25.5
+     - 11.2
+   * - ha_1
+     - 294
+     - 4
+     - 58.7
 
 Each job is one cell at one corner in one ngspice process, which loads the
-models once and sweeps the grid with alterparam. The 12 jobs, 840
-transients in all, ran on 2 workers in 193 s in the CI run of commit
-2221265, against the 10 minutes
-planned for four corners on 2 cores. The full adders, with more arcs and
-side states, will need several times as many.
+models once and sweeps the grid. The 16 jobs, 2016 transients in all, ran
+on 2 workers in 196 s in the CI run of commit cf18302, against the 10
+minutes planned for four corners on 2 cores.
+
+fa_28t_1 has 54 screening runs and 833 grid runs a corner, 392 of them on
+one edge. On its schematic netlist at tt_025C_1v80 one worker took 368 s,
+in a run on the working tree before commit 730e101, still with a 20 ns/pF
+output edge, whose results were not kept. Its four corners would add about 12 minutes on 2 workers, so the
+characterise stage would take about 16 minutes, over the 10 planned.
 
 Tests
 -----
@@ -381,6 +391,12 @@ tests/test_characterise.py holds the hand checks and the refusals.
   in the test, and the refusal of such an edge whose output moved.
 - The slowest side state with unequal delays in both orders, and a table
   lookup at each index limit and just past it.
+- The time step bound by the input edge and by the load's edge, and on
+  each side of the least step and of the reference's largest step.
+- The input edge, rising or falling, that moves an output in each
+  direction for either sense of an exclusive or.
+- Single-edge runs of inv_1 against the two-edge run at the same point,
+  within 0.01 ps of delay and slew and 1% of energy and charge.
 - A missing netlist, a netlist of another cell, a garbled netlist
   (tests/cases/inv_1_garbled.spice) and an output that never crosses 50%
   (tests/cases/inv_1_stuck.spice), each failing with an error that names
@@ -390,7 +406,10 @@ tests/test_characterise.py holds the hand checks and the refusals.
 
 tests/test_verilog.py compiles the models in Icarus with ``-gspecify``,
 runs every input vector, and checks each path delay against the named
-Liberty entry with the rise and fall tables in both orders.
+Liberty entry with the rise and fall tables in both orders. An input with
+an arc of each sense, such as ha_1's A to SUM, takes the slower rise and
+the slower fall of the two, and the test gives the two senses unequal
+delays in opposite orders on the rise and the fall.
 tests/test_liberty.py reads a written library back and refuses broken
 results and garbled files. tests/test_whole_path.py checks the bench's
 Liberty sum on a made-up library against sums written in the test.
@@ -399,7 +418,8 @@ Not done yet
 ------------
 
 - Conditional arcs, for side states that change a delay by more than 5%,
-  are not written. The first cells have one side state an arc; ha_1 and
-  fa_28t_1 (step 3) are the first with more.
-- The screening runs have not yet run on a real cell, for the same reason.
-  Only the choice of the slowest state is tested, on made-up delays.
+  are not written. ha_1 has one side state an arc. fa_28t_1, the first
+  cell with two, has no layout yet.
+- Screening has run only on fa_28t_1's schematic netlist, in the step
+  check. The results keep the screened delays of each state under
+  ``screening_ns``, for the conditional arcs to come.

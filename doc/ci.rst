@@ -11,7 +11,7 @@ Stage times
 -----------
 
 The figures below come from one run of ``.ci/run`` in a clean clone of
-commit 2221265 on 2026-12-19, started with HOME unset, on an 8-core machine
+commit cf18302 on 2026-12-20, started with HOME unset, on an 8-core machine
 with ``WORKERS=2``. The plan budgets 60 minutes on 2 cores and plans for 45,
 of which 10 go to characterisation.
 
@@ -23,36 +23,41 @@ of which 10 go to characterisation.
      - Wall time
      - Runs
    * - install
-     - 4 s
+     - 3 s
      - apt-get and pip, all packages already present
    * - views
-     - 3 s
-     - 8 xschem runs, 8 layouts, 8 Magic GDS runs, 8 marker checks, 9 LEF
+     - 4 s
+     - 9 xschem runs, 9 layouts, 9 Magic GDS runs, 9 marker checks, 10 LEF
    * - ties
      - 1 s
      - 1 Magic extraction and 1 ngspice run of the tap
    * - access
      - 0 s
-     - 8 cell LEF files, 7 signal pins each with a free crossing, 5 of 5
-       met1 tracks free in every cell
+     - 9 cell LEF files, 11 signal pins each with a free crossing, at
+       least 5 of 5 met1 tracks free in every cell
    * - extract
      - 2 s
-     - ``signoff extract`` of inv_1, and2_1 and buf_2
+     - ``signoff extract`` of inv_1, and2_1, buf_2 and ha_1, and of the
+       kit's inv_1, inv_2, ha_1 and fa_1
    * - characterise
-     - 193 s
-     - 12 ngspice processes, 840 transients and 32 leakage operating
+     - 196 s
+     - 16 ngspice processes, 2016 transients and 48 leakage operating
        points, on 2 workers
    * - models
      - 1 s
-     - 4 Liberty files, 9 Verilog models and the library file
+     - 4 Liberty files, 10 Verilog models and the library file
+   * - compare
+     - 18 s
+     - ``signoff extract`` of the pair and its fixture, then 4 ngspice
+       runs, one a corner, of ha_1 and the kit's ha_1
    * - pytest
-     - 49 s
-     - 207 tests passed
+     - 86 s
+     - 258 tests passed
    * - signoff
-     - 57 s
+     - 75 s
      - ``signoff run signoff/agcell7.toml`` whole, ending SIGNOFF OPEN
    * - total
-     - 317 s
+     - 394 s
      -
 
 In the clean clone the lock check reads "not applicable", because no
@@ -62,19 +67,23 @@ folder it passes.
 signoff's own run time
 ----------------------
 
-Within its 57 s stage, signoff ran its checks side by side. The slowest,
+Within its 75 s stage, signoff ran its checks side by side. The slowest,
 from the seconds of each check in build/signoff/agcell7/report.json of the
-same run, were faults (36.9 s, seven planted faults), spec (19.2 s, four
-corners of four benches), arcs (12.0 s), abutment (9.7 s) and logic
-(7.8 s). The plan had left 22 minutes for signoff; with eight cells it
-needs about one.
+same run, were faults (46.7 s, seven planted faults), spec (26.9 s, four
+corners of four benches), arcs (18.0 s), abutment (13.2 s) and logic
+(12.5 s). The plan had left 22 minutes for signoff; with nine cells it
+needs little more than one.
 
 Abutment junctions
 ------------------
 
-The ordinary run reported "no violation on 136 side-by-side junctions in 16
-rows" for its one item, rows_2.38um, with the note that above and below,
-each cell meets itself and a sample of the others. The rows are the flat
+In the run of commit cf18302, with ha_1 among nine cells, the ordinary run
+reported "no violation on 171 side-by-side junctions in 17 rows" for its
+one item, rows_2.38um. We have not sorted that run's array by cell. The
+paragraph below is from the run of commit 2221265, with eight cells, which
+reported "no violation on 136 side-by-side junctions in 16 rows", with the
+note that above and below, each cell meets itself and a sample of the
+others. The rows are the flat
 array in build/signoff/agcell7/abutment/placed.gds, which holds 347 cell
 outlines (prBoundary). Sorting them by width and by whether tap or poly lies
 inside gives 192 tap_1, 21 fill_1, 21 fill_2, 22 inv_1, 21 fill_4, 24 buf_2,

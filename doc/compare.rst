@@ -101,6 +101,12 @@ Figures
      - VDD times the charge through an output's 0 V source into its four
        loads over the window, taken only where the output rises; a falling
        output subtracts nothing. The loads' own supply is never counted.
+   * - output resistance
+     - the slope of ``cell_fall`` and ``cell_rise`` against load at 0.1 ns
+       input slew between 0.02 and 0.08 pF, the largest over the cell's
+       arcs, read from our build/lib/agcell7_CORNER.lib and from the kit's
+       Liberty of the same corner (benches/compare/drive.py); it is the
+       drive each side gives its outputs
 
 The input charge runs over the whole swing with the output switching, as in
 signoff's arcs check, so it lies above a Liberty capacitance taken to the
@@ -139,9 +145,10 @@ The bench writes both files and exits with 1 after any miss or error.
 Results
 -------
 
-The figures below come from ``python3 -m benches.compare --workers 1`` with
-the pairs of the Makefile, on the working tree of the commit that adds this
-note. The layouts of ha_1 and fa_28t_1 were not drawn yet, so our two cells
+doc/results/comparison.rst holds the figures of our extracted cells. The
+figures below come from a development run of ``python3 -m benches.compare
+--workers 1`` with the pairs of the Makefile, on the working tree of commit
+71f9db3, which added the bench. The layouts of ha_1 and fa_28t_1 were not drawn yet, so our two cells
 ran on their schematic netlists from ``python3 -m agcell7.netlist`` with
 ``--netlist``, without parasitics and without an area. Their delays and
 energies will rise once they are extracted. Delays are in ps, energies in
@@ -240,17 +247,20 @@ tests/test_compare.py runs in about 25 s, with ngspice at tt_025C_1v80 only.
 - A stand-in ngspice that prints a garbled line, too few lines or an error
   fails the corner, with no figures.
 
+tests/test_drive.py checks the output resistance. A made-up Liberty gives
+slopes written in the test (6 kohm rising and 4 kohm falling), the largest
+over two arcs is taken in either order, and a missing file, a missing or
+unclosed cell, a cell with no arc and a table that stops short of 0.08 pF
+each fail. On the kit's fa_1 at tt_025C_1v80, each output falls through
+less resistance than it rises.
+
 Not done yet
 ------------
 
-- ha_1 and fa_28t_1 have no layout yet and are not in ``[library] cells``,
-  so ``make compare`` stops at ``signoff extract``, which refuses them. The
-  table above holds their schematic figures only.
-- ``make compare`` is not part of ``make test``. With the two pairs it
-  adds about 25 s a corner on one core.
+- fa_28t_1 has no layout yet, so ``COMPARE`` in the Makefile holds the
+  ha_1 pair alone. ``make`` and ``make test`` run ``make compare``.
 - signoff can run the bench as a ``[[bench]]`` with ``command =``: a trial
   with kit cells in ``cell`` got their extracted netlists in
   ``$SIGNOFF_NETLIST``. It refuses cells outside ``[library] cells``, and a
   bench with only ``stretch = true`` rows that fails is only noted, so such
-  a bench would need a binding row to gate anything. We run it from make
-  until the adders are in the library.
+  a bench would need a binding row to gate anything. We run it from make.

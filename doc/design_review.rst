@@ -127,8 +127,9 @@ Findings R1 to R15
      - The characteriser screens side states at three grid points and
        bounds the step to a fixed count on each edge. CI prints its run
        counts and wall time, and doc/characterisation.rst records them.
-       The first cells have one side state an arc, so screening first runs
-       on ha_1 and fa_28t_1 (step 3).
+       ha_1, too, has one side state an arc. Screening has run only on
+       fa_28t_1's schematic netlist so far, in the step check, because the
+       cell has no layout yet.
    * - R11
      - medium
      - The kit's fa_1 and ha_1 outputs (0.65/1.0 um) overflow the 1.315 um
@@ -138,9 +139,11 @@ Findings R1 to R15
        0.885 um and the layout writer refuses a wider device. fa_28t_1 at
        most 16 sites and ha_1 at most 10, with the drive given up
        reported.
-     - The fold limits hold now. Step 3 adds ha_1 and fa_28t_1 with their
-       area goals and the comparison against the kit's ha_1 and fa_1.
-       Listed in signoff/pending.
+     - The fold limits hold. ha_1 passes its area goal at 11 sites, 12.04
+       um2 (doc/cells/ha_1.rst says why 10 sites did not route), and
+       doc/results/comparison.rst gives the drive given up. fa_28t_1 has no
+       layout yet and stands in signoff/pending with what the layout
+       searches found.
    * - R12
      - medium
      - Loading each output with four of its own inputs gives the kit's fa_1
@@ -151,9 +154,10 @@ Findings R1 to R15
        counted, and a missing crossing fails the run.
      - tests/test_characterise.py holds a transient whose output never
        crosses 50%, which must fail naming the arc, and the characteriser's
-       CV^2 term against a calculated value. Step 3 adds the comparison
-       benches, with the CV^2 term on the kit's fa_1 compared with a
-       calculated value. Listed in signoff/pending.
+       CV^2 term against a calculated value. ``make compare`` runs the
+       comparison bench in CI. tests/test_compare.py checks its CV^2 term
+       and one energy figure on the kit's fa_1 against a separate deck, and
+       a stuck output that must be listed as a miss and fail the run.
    * - R13
      - low
      - signoff's routed check is DRC and LVS only, so the rail IR figure
