@@ -24,8 +24,9 @@ above 1 is drive given up.
 ha_1
 ----
 
-agcell7__ha_1 against sky130_fd_sc_hd__ha_1, from ``make compare`` on
-commit 23322cc, with no miss. Capacitance is the larger of rise and fall.
+agcell7__ha_1 against sky130_fd_sc_hd__ha_1, from ``make compare`` in the
+CI run of commit cf18302, with no miss. ``make compare`` on commit 23322cc
+gave the same table. Capacitance is the larger of rise and fall.
 
 .. list-table::
    :header-rows: 1
