@@ -313,10 +313,27 @@ larger of 5% and 2 ps. The runs below were made with the code of commit
      - ff_n40C_1v95
      - A to SUM rise_transition
      - 0.411
+   * - fa_28t_1, schematic netlist
+     - tt_025C_1v80
+     - B to SUM rise_transition
+     - 0.686
+   * - fa_28t_1, schematic netlist
+     - ff_n40C_1v95
+     - B to SUM rise_transition
+     - 0.661
+
+fa_28t_1 has no layout yet, so its check ran on the schematic netlist with
+``--extracted "netlist/{cell}.spice"``, on commit 6f361fd with the cell's
+function added to agcell7/library.py in the working tree. Its library runs
+took 154 s and 156 s on one worker, its references 3400 s and 3349 s.
 
 The worst entries of ha_1 lie at the 1.5 ns slew and the two smallest
 loads. There the step is 6.6 ps, bound to the input edge, while SUM's
 20% to 80% edge is 20 to 30 ps, and the slews read 0.7 to 0.8 ps long.
+The check names the worst table but not its entry, so we have not seen
+where fa_28t_1's 0.69 lies. If it is at the slow slews too, a step bound
+to the output edge where the input edge is slow is the change to make
+before the full adders are characterised for the library.
 
 We tried two other settings in runs on the working tree before commit
 730e101, whose results were not kept.

@@ -278,4 +278,8 @@ that builds the part, and each case stands in signoff/pending until then.
      - The level benches and whole_path have their own CI lines, and the
        step count per edge is measured on fa_28t_1 against a 1 ps reference
        before the adders are characterised.
-     - Issues 3 and 4. CI prints stage times and run counts.
+     - CI prints stage times and run counts. The step check ran on
+       fa_28t_1's schematic netlist against a reference never over 0.99 ps,
+       and its worst table lay at 0.69 of signoff's tolerance
+       (doc/characterisation.rst). The level benches and whole_path's
+       adder cases come with issues 11 and 12.
