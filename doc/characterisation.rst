@@ -330,10 +330,12 @@ took 154 s and 156 s on one worker, its references 3400 s and 3349 s.
 The worst entries of ha_1 lie at the 1.5 ns slew and the two smallest
 loads. There the step is 6.6 ps, bound to the input edge, while SUM's
 20% to 80% edge is 20 to 30 ps, and the slews read 0.7 to 0.8 ps long.
-The check names the worst table but not its entry, so we have not seen
-where fa_28t_1's 0.69 lies. If it is at the slow slews too, a step bound
-to the output edge where the input edge is slow is the change to make
-before the full adders are characterised for the library.
+fa_28t_1's 0.69 at tt_025C_1v80 lies at the same point, the 1.5 ns slew
+and the smallest load, where B falling with A low and CIN high gives a SUM
+slew of 19.8 ps against the reference's 18.4 ps (from the two runs' logs,
+which the check leaves in its folder). A step bound to the output edge
+where the input edge is slow is the change to make before the full adders
+are characterised for the library.
 
 We tried two other settings in runs on the working tree before commit
 730e101, whose results were not kept.
