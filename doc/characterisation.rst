@@ -105,7 +105,8 @@ of 40 ns per pF of load per unit of drive, and never less than 0.99 ps.
 
 Each run sets its sources and loads with ngspice's ``alter``. The
 ``alterparam`` and ``reset`` used before re-read the circuit, which cost
-fa_28t_1 0.25 s a run.
+fa_28t_1 0.25 s a run in a timing of its schematic deck on the working tree
+before commit ead8129, whose results were not kept.
 
 Capacitance, energy and leakage
 -------------------------------

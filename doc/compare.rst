@@ -58,11 +58,12 @@ same in every run.
 
 Each transition has a 2.5 ns window from the start of its source edge. At
 ss_n40C_1v60, where the kit's fa_1 takes up to 1.25 ns, every output of the
-four adders ended its window within 0.02 mV of its rail.
+four adders ended its window within 0.02 mV of its rail in the development
+run of commit 71f9db3 (see Results).
 
 All cells of a corner share one ngspice run, each in its own fixture, since
-loading the kit's combined models takes about 6 s of the 20 s that a corner
-takes. Runs go one thread each, with the seed fixed at 1 by the project's
+loading the kit's combined models took about 6 s of the 20 s that a corner
+took in that run. Runs go one thread each, with the seed fixed at 1 by the project's
 header, and each corner has its own folder, build/compare/runs/CORNER.
 
 The time step is bound to a 20th of the source edge's full length, 11 ps,
@@ -70,7 +71,8 @@ and ngspice's truncation control takes finer steps on every edge. Against
 500 steps an edge, at tt_025C_1v80 and ss_n40C_1v60 on ha_1 and fa_1 of
 both sides (ours on schematic netlists), the worst change was 0.75% in the
 energy of one transition and 0.82 ps in one delay, and no figure of the
-table moved by more than 0.35%. The 500-step run took 233 s against 22 s.
+table moved by more than 0.35%, in runs on the working tree of commit
+71f9db3. The 500-step run took 233 s against 22 s.
 ``--steps`` repeats the comparison.
 
 Figures

@@ -95,7 +95,7 @@ def largest_capacitance(figures):
 
 
 def resistance(figures, edge):
-    """The largest output resistance in kohm for the edge, over every output; absent without Liberty."""
+    """The largest output resistance in kohm for the edge, over every output; 'error' where none was read."""
     found = figures.get("drive_kohm", ERROR)
     if not isinstance(found, dict):
         return found
