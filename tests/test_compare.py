@@ -75,6 +75,45 @@ def test_no_arc_is_no_worst_arc():
         figures.worst_arc([])
 
 
+# RATIOS
+
+def made_up_figures(area, delay, energy, capacitance, drive):
+    return {"area_um2": area, "worst_delay_ps": delay, "energy_fj": energy, "capacitance_ff": capacitance,
+            "drive_kohm": drive}
+
+
+OURS = made_up_figures(12.0428, 150.0, 30.0, {"A": {"rise": 2.0, "fall": 2.4}, "B": {"rise": 1.9, "fall": 2.2}},
+                       {"X fall": 3.0, "X rise": 4.5})
+KIT = made_up_figures(12.512, 200.0, 24.0, {"A": {"rise": 1.6, "fall": 2.0}, "B": {"rise": 1.8, "fall": 1.7}},
+                      {"X fall": 2.0, "X rise": 5.0})
+
+
+@pytest.mark.parametrize("rise, fall", [(1.7, 2.3), (2.3, 1.7)])
+def test_largest_capacitance_in_either_order(rise, fall):
+    found = {"capacitance_ff": {"A": {"rise": rise, "fall": fall}, "B": {"rise": 2.1, "fall": 1.9}}}
+    assert figures.largest_capacitance(found) == 2.3
+
+
+def test_ratios_of_ours_over_the_kit():
+    # 12.0428 / 12.512 um2, 150 / 200 ps, 30 / 24 fJ, 2.4 / 2.0 fF, 3.0 / 2.0 and 4.5 / 5.0 kohm
+    assert figures.ratios(OURS, KIT) == {"area": pytest.approx(0.9625), "worst_delay": pytest.approx(0.75),
+                                         "energy": pytest.approx(1.25), "largest_capacitance": pytest.approx(1.2),
+                                         "fall_resistance": pytest.approx(1.5), "rise_resistance": pytest.approx(0.9)}
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_figure_missing_on_either_side_reads_as_its_reason(swap):
+    ours = dict(OURS, worst_delay_ps=figures.MISS, capacitance_ff={"A": {"rise": 2.0, "fall": figures.MISS}})
+    kit = dict(KIT, energy_fj=figures.MISS)
+    del kit["drive_kohm"]
+    if swap:
+        ours, kit = kit, ours
+    found = figures.ratios(ours, kit)
+    assert found.pop("area") == pytest.approx(1.039 if swap else 0.9625)
+    assert found == {"worst_delay": figures.MISS, "energy": figures.MISS, "largest_capacitance": figures.MISS,
+                     "fall_resistance": figures.ERROR, "rise_resistance": figures.ERROR}
+
+
 # AREA
 
 def test_areas_from_each_lef():

@@ -95,9 +95,36 @@ def test_sum_for_a_falling_input_at_the_sixth_slew(made_up):
     assert sum(step.delay for step in steps) == pytest.approx(0.54762, abs=1e-9)
 
 
+def test_timing_sense_of_a_single_arc():
+    lib = liberty.read(CASES / "whole_path_timing_groups.lib")
+    assert whole_path.timing_sense(lib, whole_path.Stage("agcell7__ha_1", "A", "COUT")) == "positive_unate"
+
+
+@pytest.mark.parametrize("related, count", [("A", 2), ("B", 0)])
+def test_timing_sense_needs_exactly_one_timing_group(related, count):
+    lib = liberty.read(CASES / "whole_path_timing_groups.lib")
+    with pytest.raises(liberty.LibertyError, match=f"agcell7__ha_1 {related} to SUM: {count} timing groups"):
+        whole_path.timing_sense(lib, whole_path.Stage("agcell7__ha_1", related, "SUM"))
+
+
 def test_point_outside_the_tables_names_the_stage(made_up):
     with pytest.raises(whole_path.BenchError, match=r"stage 1, agcell7__inv_1 A to Y: 2 is outside index_1"):
         whole_path.liberty_steps(liberty.read(made_up), whole_path.PATH, whole_path.LOAD, 2.0, True)
+
+
+# WINDOW
+
+def test_window_from_the_fastest_edge_and_the_summed_delays():
+    waveform = characterise.Waveform(((0, 0), (10, 0.2), (30, 0.8), (40, 1)))
+    case = whole_path.Case(True, 2, 0.1)
+    steps = [whole_path.Step(whole_path.PATH[0], True, 0.1, 0.0018, 0.03, 0.04, False),
+             whole_path.Step(whole_path.PATH[1], False, 0.04, 0.0035, 0.07, 0.2, False)]
+    time_step, stop = whole_path.window(case, steps, waveform)
+
+    # Each edge lasts two slews, 0.2, 0.08 and 0.4 ns, and the fastest sets the step.
+    # The stop is 0.1 + 0.2 + 3 x (0.03 + 0.07 + 0.4) + 0.3 = 2.1 ns.
+    assert time_step * characterise.STEPS_PER_EDGE == pytest.approx(0.08)
+    assert stop == pytest.approx(2.1)
 
 
 # ERROR RATIO
