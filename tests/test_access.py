@@ -94,6 +94,29 @@ def test_other_pin_li1_over_the_mcon_blocks(tmp_path):
         access.check([path])
 
 
+# The mcon square at (0.23, 0.85) runs from 0.145 to 0.315 each way.
+BESIDE_MCON = {"right": "0.315 0.765 0.4 0.935", "left": "0.06 0.765 0.145 0.935",
+               "top": "0.145 0.935 0.315 1.02", "bottom": "0.145 0.68 0.315 0.765"}
+INTO_MCON = {"right": "0.31 0.765 0.4 0.935", "left": "0.06 0.765 0.15 0.935",
+             "top": "0.145 0.93 0.315 1.02", "bottom": "0.145 0.68 0.315 0.77"}
+
+
+def with_obs_li1(tmp_path, box):
+    return edited(tmp_path, LANDING, ("  OBS\n", f"  OBS\n    LAYER li1 ;\n      RECT {box} ;\n"))
+
+
+@pytest.mark.parametrize("side", BESIDE_MCON)
+def test_obs_li1_touching_the_mcon_leaves_the_crossing(tmp_path, side):
+    assert access.check([with_obs_li1(tmp_path, BESIDE_MCON[side])])
+
+
+@pytest.mark.parametrize("side", INTO_MCON)
+def test_obs_li1_into_the_mcon_blocks(tmp_path, side):
+    box = INTO_MCON[side]
+    with pytest.raises(AccessError, match=r"\(0\.23, 0\.85\) blocked by OBS li1 " + re.escape(box) + "$"):
+        access.check([with_obs_li1(tmp_path, box)])
+
+
 def test_mcon_may_span_pin_rectangles(tmp_path):
     halves = "RECT 0.145 0.765 0.315 0.85 ;\n        RECT 0.145 0.85 0.315 0.935 ;"
     assert access.check([edited(tmp_path, LANDING, ("RECT 0.145 0.765 0.315 0.935 ;", halves))])
@@ -167,7 +190,10 @@ def test_missing_lef(tmp_path):
     ("SYMMETRY X Y ;", "PROPERTY height 2.38 ;", r"not understood in MACRO landing_case"),
     ("RECT 0.485 0.765", "RECT 0,485 0.765", "0,485 is not a number"),
     ("ORIGIN 0 0 ;", "ORIGIN 0 -0.24 ;", "ORIGIN other than 0 0 is refused"),
-], ids=["three numbers", "unknown statement", "comma", "origin"])
+    ('BUSBITCHARS "[]" ;', 'BUSBITCHARS "[] ;', "BUSBITCHARS takes a quoted string"),
+    ("RECT 0.485 0.765 0.655 0.935 ;", "RECT 0.655 0.765 0.485 0.935 ;", "RECT is not lower left then upper right"),
+    ("RECT 0.485 0.765 0.655 0.935 ;", "RECT 0.485 0.765 0.485 0.935 ;", "RECT is not lower left then upper right"),
+], ids=["three numbers", "unknown statement", "comma", "origin", "unclosed quote", "corners swapped", "no width"])
 def test_garbled_lef(tmp_path, old, new, reason):
     path = edited(tmp_path, LANDING, (old, new))
     with pytest.raises(AccessError, match=at(path, new) + reason + ": "):

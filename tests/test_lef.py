@@ -87,6 +87,17 @@ def test_site_lef(tmp_path):
     assert "  SYMMETRY Y ;\n" in text
 
 
+def test_views_written_twice_hold_the_same_text(tmp_path):
+    cell = library.load(REPOSITORY, "agcell7__inv_1")
+    folder = tmp_path / "build" / "lef"
+    texts = []
+    for _ in range(2):
+        site = lef.write_site(folder)
+        macro = lef.write_cell(cell, "layout/agcell7__inv_1.py", folder)
+        texts.append((site.read_text(), macro.read_text()))
+    assert texts[1] == texts[0]
+
+
 # SCHEMATIC AND GDS CONVENTIONS
 DIRECTION = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 KIND = {"I": "input", "O": "output", "B": "inout"}

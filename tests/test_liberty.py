@@ -101,3 +101,17 @@ def test_garbled_liberty_names_its_line(tmp_path):
 def test_missing_liberty_is_refused(tmp_path):
     with pytest.raises(liberty.LibertyError):
         liberty.read(tmp_path / "none.lib")
+
+
+# TRUNCATED TEXT
+
+@pytest.mark.parametrize("text, complaint", [
+    ("library (agcell7_tt_025C_1v80) {\n  area :\n", r"expected 'value', found 'the end'"),
+    ("library (agcell7_tt_025C_1v80) {\n  area\n", r"expected '\(', found 'the end'"),
+    ("library (agcell7_tt_025C_1v80) {\n  area : 5.474\n", r"expected '}', found 'the end'"),
+    ("library (agcell7_tt_025C_1v80\n", r"expected '\)', found 'the end'"),
+    ('library (agcell7_tt_025C_1v80) {\n  capacitive_load_unit (1, "pf")\n', r"expected '}', found 'the end'"),
+], ids=["inside expect", "after a name", "after a value", "inside arguments", "after arguments"])
+def test_truncated_liberty_is_refused(text, complaint):
+    with pytest.raises(liberty.LibertyError, match=r"^truncated\.lib line end: " + complaint + "$"):
+        liberty.parse(text, "truncated.lib")
