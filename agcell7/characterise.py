@@ -3,7 +3,7 @@ import json
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from agcell7 import functions, library, netlist, spice
@@ -37,6 +37,16 @@ START_NS = 0.1
 SETTLE_NS = 0.3
 SETTLE_NS_PER_PF = 60.0  # per unit of drive, four time constants at ss_n40C_1v60
 SETTLED_SHARE = 0.02
+
+# A run whose outputs have not crossed or settled by the end of a window runs
+# again with every window doubled, at most this often, and then fails. Once
+# grown, it is taken only where its delays, slews and input charges agree with
+# those of the window before within a tenth of signoff's tolerance, because an
+# internal node can still move after the outputs have settled.
+WINDOW_GROWTHS = 5
+WINDOW_AGREEMENT = 0.1
+TOLERANCE_SHARE = 0.05  # signoff's arcs: 5% or 2 ps
+TOLERANCE_FLOOR_NS = 0.002
 
 QUANTITIES = "dsqchv"
 SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
@@ -325,6 +335,7 @@ class Job:
     output_floor: float = OUTPUT_EDGE_NS_PER_PF
     least_step: float = LEAST_STEP_NS
     most_step: float = None  # ns, a ceiling for reference runs
+    regrown: int = 0  # runs simulated again in a longer window
 
     def label(self):
         return f"{self.cell.name} at {self.corner.name}"
@@ -340,6 +351,12 @@ def plan_run(name, cell, arc, state, point, waveform, input_edges=(1, 2)):
 def input_edge(arc, key, direction):
     """The input edge, 1 rising or 2 falling, that moves the output in direction with side state key."""
     return 1 if (direction == "rise") == arc.senses[key] else 2
+
+
+def output_rises(run, edge):
+    """True where the run's output rises on input edge 1 (rising) or 2 (falling)."""
+    rises_first = run.arc.senses[run.state.key]
+    return rises_first if edge == 1 else not rises_first
 
 
 def edge_points(waveform, t1, t2, slew, swing):
@@ -433,14 +450,13 @@ def run_lines(job, run):
     windows = {1: (t1, t2), 2: (t2, t3)} if run.edges == (1, 2) else {run.edges[0]: (t1, t2)}
     lines += transient(time_step(job, run), max(end for _, end in windows.values()))
 
-    rises_first = run.arc.senses[run.state.key]
     related, output = run.arc.related, run.arc.output
     half = job.waveform.crossing_factor(DELAY_SHARE) * run.slew
     for edge, (start, end) in windows.items():
         input_edge = "rise" if edge == 1 else "fall"
-        output_rises = rises_first if edge == 1 else not rises_first
-        direction = "rise" if output_rises else "fall"
-        first, second = (SLEW_LOWER, SLEW_UPPER) if output_rises else (SLEW_UPPER, SLEW_LOWER)
+        rises = output_rises(run, edge)
+        direction = "rise" if rises else "fall"
+        first, second = (SLEW_LOWER, SLEW_UPPER) if rises else (SLEW_UPPER, SLEW_LOWER)
         td = number(start * 1e-9)
         name = f"{run.name}_{edge}"
         lines += [
@@ -453,9 +469,20 @@ def run_lines(job, run):
             f"meas tran {name}_h integ i(vdc_{related}) from={td} to={number((start + half) * 1e-9)}",
             f"meas tran {name}_v find v({output}) at={number(end * 1e-9)}",
         ]
-        for quantity in QUANTITIES:
+        for k in other_outputs(job.cell, run):
+            lines.append(f"meas tran {name}_o{k} find v({job.cell.outputs[k]}) at={number(end * 1e-9)}")
+        for quantity in run_quantities(job.cell, run):
             lines.append(f'echo "@ {name}_{quantity} = $&{name}_{quantity}"')
     return lines + FREE
+
+
+def other_outputs(cell, run):
+    """Indices of the outputs other than the arc's, each read at the end of every window."""
+    return [k for k, pin in enumerate(cell.outputs) if pin != run.arc.output]
+
+
+def run_quantities(cell, run):
+    return list(QUANTITIES) + [f"o{k}" for k in other_outputs(cell, run)]
 
 
 def quiet_lines(job, run):
@@ -516,19 +543,111 @@ def describer(job):
         if run is None or len(parts) != 3:
             return measure
         edge = "input rise" if parts[1] == "1" else "input fall"
+        quantity = quantities.get(parts[2], parts[2])
+        if parts[2][:1] == "o" and parts[2][1:].isdigit() and int(parts[2][1:]) < len(job.cell.outputs):
+            quantity = f"settled {job.cell.outputs[int(parts[2][1:])]}"
         return (f"arc {run.arc.related} to {run.arc.output} ({run.state.key}), {edge}, "
-                f"slew {run.slew} ns, load {run.load} pF: {quantities.get(parts[2], parts[2])}")
+                f"slew {run.slew} ns, load {run.load} pF: {quantity}")
     return describe
 
 
+def crossings(runs):
+    """The measures of each run that find a crossing, which fail where the window is too short."""
+    return {f"{run.name}_{edge}_{q}" for run in runs for edge in run.edges for q in "ds"}
+
+
+def off_rail(level, rail, vdd):
+    return abs(level - rail) > SETTLED_SHARE * vdd
+
+
+def unsettled(job, run, edge, values):
+    """Why the outputs of one edge of a run have not settled by its window's end, or None."""
+    cell, vdd = job.cell, job.corner.vdd
+    name = f"{run.name}_{edge}"
+    missing = [q for q in run_quantities(cell, run) if f"{name}_{q}" not in values]
+    if missing:
+        return f"no value of {name}_{missing[0]}"
+    rail = vdd if output_rises(run, edge) else 0.0
+    if off_rail(values[f"{name}_v"], rail, vdd):
+        return f"{run.arc.output} at {values[name + '_v']:.3f} V, not settled to {rail} V"
+    state = {**dict(run.state.values), run.arc.related: 1 if edge == 1 else 0}
+    for k in other_outputs(cell, run):
+        pin = cell.outputs[k]
+        rail = vdd if functions.evaluate(cell.functions[pin][1], state) else 0.0
+        if off_rail(values[f"{name}_o{k}"], rail, vdd):
+            return f"{pin} at {values[f'{name}_o{k}']:.3f} V, not settled to {rail} V"
+    return None
+
+
+def settled(job, run, values):
+    return all(unsettled(job, run, edge, values) is None for edge in run.edges)
+
+
+def figures_of(run, values):
+    """The run's delays, slews and input charges to 50%, which a longer window must not change."""
+    return {f"{run.name}_{edge}_{q}": values[f"{run.name}_{edge}_{q}"] for edge in run.edges for q in "dsh"}
+
+
+def agree(earlier, later):
+    """True where each figure of the later window lies within WINDOW_AGREEMENT of signoff's tolerance of the earlier."""
+    for name, value in later.items():
+        before = earlier[name]
+        if name.endswith("_h"):
+            allowed = TOLERANCE_SHARE * abs(before)
+        else:
+            allowed = max(TOLERANCE_FLOOR_NS * 1e-9, TOLERANCE_SHARE * abs(before))
+        if abs(value - before) > WINDOW_AGREEMENT * allowed:
+            return False
+    return True
+
+
 def simulate(job):
-    values = spice.run(deck(job), job.folder, job.label(), describer(job))
-    expected = [f"{run.name}_{edge}_{q}" for run in job.runs for edge in run.edges for q in QUANTITIES]
+    """The values of every run, each in a window long enough for its outputs to settle.
+
+    A run that misses a crossing or ends off a rail runs again, with the others
+    that did, in a window twice as long, until it settles in two windows in a
+    row with figures that agree. After WINDOW_GROWTHS growths it fails.
+    """
+    describe = describer(job)
+    folder = job.folder
+    values = spice.run(deck(job), folder, job.label(), describe, crossings(job.runs))
+    growing = [run for run in job.runs if not settled(job, run, values)]
+    for growth in range(1, WINDOW_GROWTHS + 1):
+        if not growing:
+            break
+        earlier = {run.name: figures_of(run, values) if settled(job, run, values) else None for run in growing}
+        for run in growing:
+            run.window = round(2 * run.window, 6)
+        job.regrown += len(growing)
+        values = {name: value for name, value in values.items() if name.split("_")[0] not in earlier}
+        folder = job.folder / f"window{growth}"
+        again = replace(job, folder=folder, runs=growing, leakage=[], quiet=[])
+        values.update(spice.run(deck(again), folder, job.label(), describe, crossings(growing)))
+        growing = [run for run in growing if not settled(job, run, values) or earlier[run.name] is None
+                   or not agree(earlier[run.name], figures_of(run, values))]
+
+    for run in growing:
+        for edge in run.edges:
+            name = f"{run.name}_{edge}"
+            where = f"{job.label()}: {describe(name + '_d').rsplit(': ', 1)[0]}"
+            lost = [q for q in "ds" if f"{name}_{q}" not in values]
+            if lost:
+                raise SimulationError(f"{job.label()}: {describe(f'{name}_{lost[0]}')}: the measure finds no "
+                                      f"crossing in a {run.window} ns window; see {folder / 'run.log'}")
+            reason = unsettled(job, run, edge, values)
+            if reason:
+                raise CharacterisationError(f"{where}: {reason} within the {run.window} ns window")
+        first = f"{run.name}_{run.edges[0]}_d"
+        raise CharacterisationError(f"{job.label()}: {describe(first).rsplit(': ', 1)[0]}: delays, "
+                                    f"slews or input charges still move between the {run.window / 2:g} and "
+                                    f"{run.window:g} ns windows")
+
+    expected = [f"{run.name}_{edge}_{q}" for run in job.runs for edge in run.edges for q in run_quantities(job.cell, run)]
     expected += [name for run in job.quiet for name in quiet_names(job, run)]
     expected += [f"leak{i}" for i in range(len(job.leakage))]
     missing = [name for name in expected if name not in values]
     if missing:
-        raise CharacterisationError(f"{job.label()}: {describer(job)(missing[0])}: no value in {job.folder / 'run.log'}")
+        raise CharacterisationError(f"{job.label()}: {describe(missing[0])}: no value in {folder / 'run.log'}")
     return values
 
 
@@ -548,33 +667,30 @@ class Edge:
 def edges(job, run, values, leakage):
     """The edges of one run, checked, with the internal energy of each."""
     vdd = job.corner.vdd
-    rises_first = run.arc.senses[run.state.key]
     side = dict(run.state.values)
     found = []
     for edge in run.edges:
-        output_rises = rises_first if edge == 1 else not rises_first
+        rises = output_rises(run, edge)
         input_level = 1 if edge == 1 else 0
         name = f"{run.name}_{edge}"
         where = f"{job.label()}: {describer(job)(name + '_d').rsplit(':', 1)[0]}"
         delay = values[f"{name}_d"] * 1e9
         slew = abs(values[f"{name}_s"]) * 1e9
-        settled = values[f"{name}_v"]
-        rail = vdd if output_rises else 0.0
-        if abs(settled - rail) > SETTLED_SHARE * vdd:
-            raise CharacterisationError(f"{where}: output at {settled:.3f} V, not settled to {rail} V "
-                                        f"within the {run.window} ns window")
+        reason = unsettled(job, run, edge, values)
+        if reason:
+            raise CharacterisationError(f"{where}: {reason} within the {run.window} ns window")
         if slew <= 0:
             raise CharacterisationError(f"{where}: slew {slew} ns must be positive")
         state = {**side, run.arc.related: input_level}
         leak = leakage[functions.when({p: state[p] for p in job.cell.inputs})]
         supply = -values[f"{name}_q"] * vdd * 1e12
         energy = supply - leak * 1e-9 * run.window * 1e-9 * 1e12
-        if output_rises:
+        if rises:
             energy -= run.load * vdd * vdd
         charge = values[f"{name}_c"] * 1e12
         if (charge < 0) != (input_level == 1):
             raise CharacterisationError(f"{where}: input charge {charge:.4g} pC has the wrong sign")
-        found.append(Edge(delay, slew, energy, abs(charge), abs(values[f"{name}_h"] * 1e12), output_rises,
+        found.append(Edge(delay, slew, energy, abs(charge), abs(values[f"{name}_h"] * 1e12), rises,
                           input_level == 1))
     return found
 
@@ -590,7 +706,7 @@ def quiet_energies(job, run, values, leakage):
         for k, (pin, (_, tree)) in enumerate(job.cell.functions.items()):
             rail = vdd if functions.evaluate(tree, state) else 0.0
             settled = values[f"{name}_v{k}"]
-            if abs(settled - rail) > SETTLED_SHARE * vdd:
+            if off_rail(settled, rail, vdd):
                 raise CharacterisationError(f"{job.label()}: {describer(job)(name + '_q')}: {pin} at "
                                             f"{settled:.3f} V, not {rail} V")
         leak = leakage[functions.when({p: state[p] for p in job.cell.inputs})]
@@ -612,7 +728,11 @@ def leakage_values(job, values):
 # CHARACTERISATION
 
 def screen(cell, corner, waveform, folder, stepping):
-    """The slowest side state of each arc and output edge, from three grid points, with the screened delays."""
+    """The slowest side state of each arc and output edge, from three grid points.
+
+    Returns the choices, the count of screening runs, the screened delays and the
+    count of runs simulated again in a longer window.
+    """
     choices = {}
     job = Job(cell, corner, waveform, Path(folder) / "screen", **stepping)
     for arc in arcs(cell):
@@ -625,7 +745,7 @@ def screen(cell, corner, waveform, folder, stepping):
                 name = f"s{len(job.runs)}"
                 job.runs.append(plan_run(name, cell, arc, state, point, waveform))
     if not job.runs:
-        return choices, 0, {}
+        return choices, 0, {}, 0
     job.leakage = functions.states(cell.inputs)
     values = simulate(job)
     leakage = leakage_values(job, values)
@@ -638,7 +758,7 @@ def screen(cell, corner, waveform, folder, stepping):
     for key, by_edge in delays.items():
         choices[key] = {direction: slowest(by_state) for direction, by_state in by_edge.items()}
     screened = {" ".join(key): by_edge for key, by_edge in delays.items()}
-    return choices, len(job.runs), screened
+    return choices, len(job.runs), screened, job.regrown
 
 
 def grid(values):
@@ -651,7 +771,7 @@ def characterise(cell_name, corner, waveform, out=OUT, extracted=EXTRACTED, sche
     cell = describe_cell(cell_name, extracted, schematic)
     folder = Path(out) / corner.name / cell.name
     stepping = stepping or {}
-    choices, screened, screened_delays = screen(cell, corner, waveform, folder, stepping)
+    choices, screened, screened_delays, regrown = screen(cell, corner, waveform, folder, stepping)
 
     job = Job(cell, corner, waveform, folder / "grid", **stepping)
     job.leakage = functions.states(cell.inputs)
@@ -726,7 +846,8 @@ def characterise(cell_name, corner, waveform, out=OUT, extracted=EXTRACTED, sche
         "timing": timing,
         "input_power": input_power,
         "screening_ns": screened_delays,
-        "runs": {"screen": screened, "grid": len(job.runs), "quiet": len(job.quiet), "leakage": len(job.leakage)},
+        "runs": {"screen": screened, "grid": len(job.runs), "quiet": len(job.quiet), "leakage": len(job.leakage),
+                 "regrown": regrown + job.regrown},
         "seconds": round(time.monotonic() - started, 1),
     }
 
@@ -735,8 +856,6 @@ def characterise(cell_name, corner, waveform, out=OUT, extracted=EXTRACTED, sche
 
 # The reference takes 1000 steps on the input edge alone and never a step over 0.99 ps.
 REFERENCE = {"steps": 1000, "output_floor": 0.0, "least_step": 0.0, "most_step": LEAST_STEP_NS}
-TOLERANCE_SHARE = 0.05  # signoff's arcs: 5% or 2 ps
-TOLERANCE_FLOOR_NS = 0.002
 
 
 def table_error(table, reference):
@@ -818,8 +937,9 @@ def main(argv=None):
     for result in results:
         runs = result["runs"]
         print(f"{result['cell']} {result['corner']}: {runs['screen']} screening, {runs['grid']} grid, "
-              f"{runs['quiet']} quiet-output and {runs['leakage']} leakage runs in {result['seconds']} s")
-    total = sum(r["runs"]["screen"] + r["runs"]["grid"] + r["runs"]["quiet"] for r in results)
+              f"{runs['quiet']} quiet-output and {runs['leakage']} leakage runs, {runs['regrown']} run again "
+              f"in a longer window, in {result['seconds']} s")
+    total = sum(r["runs"]["screen"] + r["runs"]["grid"] + r["runs"]["quiet"] + r["runs"]["regrown"] for r in results)
     print(f"characterisation: {len(results)} jobs, {total} transients, {arguments.workers} workers, "
           f"{time.monotonic() - started:.1f} s")
     return 0

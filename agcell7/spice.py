@@ -83,10 +83,12 @@ def header(corner, config=CONFIG):
     return lines
 
 
-def run(deck, folder, label, describe=str):
+def run(deck, folder, label, describe=str, optional=()):
     """Run one deck in its own folder; return the values it echoed as '@ name = value'.
 
     describe turns a measure's name into the words that an error gives for it.
+    A measure named in optional may fail; it is then left out of the values, and
+    every other failure still raises.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -102,15 +104,26 @@ def run(deck, folder, label, describe=str):
     (folder / "run.log").write_text(log)
     if result.returncode != 0:
         raise SimulationError(f"{label}: ngspice exit {result.returncode}; see {folder / 'run.log'}")
-    measure = FAILED_MEASURE.search(log)
-    if measure:
-        raise SimulationError(f"{label}: {describe(measure.group(1))}: the measure finds no crossing; "
-                              f"see {folder / 'run.log'}")
+    failed = FAILED_MEASURE.findall(log)
+    for name in failed:
+        if name not in optional:
+            raise SimulationError(f"{label}: {describe(name)}: the measure finds no crossing; "
+                                  f"see {folder / 'run.log'}")
+    if failed:
+        log = without_measures(log, failed)
     failure = FAILURES.search(log)
     if failure:
         line = log[log.rfind("\n", 0, failure.start()) + 1:].split("\n", 1)[0].strip()
         raise SimulationError(f"{label}: ngspice reports '{line}'; see {folder / 'run.log'}")
     return results(log, label)
+
+
+def without_measures(log, names):
+    """The log less the lines that ngspice writes for each failed measure in names."""
+    either = "|".join(re.escape(name) for name in names)
+    tied = re.compile(rf"^\s*(Error: measure\s+({either})\s.*|Error: &({either}): no such variable\.|"
+                      rf"meas \w+ ({either}) .* failed!|@ ({either}) =)\s*$")
+    return "\n".join(line for line in log.splitlines() if not tied.match(line))
 
 
 def results(log, label):

@@ -101,6 +101,21 @@ def test_lookup_between_points():
     assert TABLE.lookup(0.055, 0.00525) == pytest.approx((1 + 2 + 4 + 5) / 4)
 
 
+# WAVEFORM
+
+SAMPLED = characterise.Waveform(((0, 0), (10, 0.2), (30, 0.8), (40, 1)))
+
+
+@pytest.mark.parametrize("share, time", [(0, 0), (0.2, 10), (0.8, 30), (1, 40), (0.5, 20)])
+def test_crossing_that_falls_on_a_sample(share, time):
+    assert SAMPLED.crossing(share) == pytest.approx(time)
+
+
+def test_crossing_past_the_swing_is_refused():
+    with pytest.raises(CharacterisationError, match="never reaches 1.01"):
+        SAMPLED.crossing(1.01)
+
+
 # TIME STEP
 
 def step_job(**stepping):
@@ -177,6 +192,18 @@ def test_unsettled_output_is_refused():
     values = {"g0_1_d": 20e-12, "g0_1_s": 30e-12, "g0_1_q": -1.0e-15, "g0_1_c": -3.6e-15, "g0_1_h": -1.5e-15, "g0_1_v": 0.2,
               "g0_2_d": 25e-12, "g0_2_s": 35e-12, "g0_2_q": -22.0e-15, "g0_2_c": 3.6e-15, "g0_2_h": 1.4e-15, "g0_2_v": 1.8}
     with pytest.raises(CharacterisationError, match="not settled"):
+        characterise.edges(job, run, values, {"A": 0.5, "!A": 0.5})
+
+
+def test_output_settled_exactly_at_the_limit_is_taken():
+    job, run = one_edge_job(None)
+    limit = characterise.SETTLED_SHARE * 1.8
+    values = {"g0_1_d": 20e-12, "g0_1_s": 30e-12, "g0_1_q": -1.0e-15, "g0_1_c": -3.6e-15, "g0_1_h": -1.5e-15,
+              "g0_1_v": limit, "g0_2_d": 25e-12, "g0_2_s": 35e-12, "g0_2_q": -22.0e-15, "g0_2_c": 3.6e-15,
+              "g0_2_h": 1.4e-15, "g0_2_v": 1.8}
+    assert len(characterise.edges(job, run, values, {"A": 0.5, "!A": 0.5})) == 2
+    values["g0_1_v"] = limit * (1 + 1e-9)
+    with pytest.raises(CharacterisationError, match=r"Y at 0.036 V, not settled to 0.0 V within the 2.0 ns"):
         characterise.edges(job, run, values, {"A": 0.5, "!A": 0.5})
 
 
@@ -276,6 +303,158 @@ def test_waveform_is_the_measured_inv_1_edge(tmp_path):
         assert v0 == v1 and t0 == pytest.approx(t1, abs=0.15)
 
 
+# WINDOW
+
+HALF_ADDER = characterise.Cell("agcell7__ha_1", ["A", "B", "COUT", "SUM"], ["A", "B"], ["COUT", "SUM"],
+                               {"COUT": ("A&B", functions.parse("A&B")), "SUM": ("A^B", functions.parse("A^B"))},
+                               1, Path("none"))
+
+
+def sum_run_values(cout_after_rise):
+    """A to SUM with B low: SUM rises and falls with A, and COUT stays low."""
+    arc = characterise.Arc("A", "SUM", [State((("B", 0),))], {"!B": True})
+    run = Run("g0", arc, State((("B", 0),)), (0, 0), 0.01, 0.0005, 0.35)
+    job = Job(HALF_ADDER, spice.Corner("made_up", "tt", 1.8, 25), None, Path("none"))
+    job.runs = [run]
+    values = {"g0_1_d": 20e-12, "g0_1_s": 30e-12, "g0_1_q": -9e-15, "g0_1_c": -3e-15, "g0_1_h": -1e-15, "g0_1_v": 1.8,
+              "g0_1_o0": cout_after_rise, "g0_2_d": 25e-12, "g0_2_s": 35e-12, "g0_2_q": -1e-15, "g0_2_c": 3e-15,
+              "g0_2_h": 1e-15, "g0_2_v": 0.0, "g0_2_o0": 0.0}
+    return job, run, values
+
+
+def test_other_output_off_its_rail_is_unsettled():
+    job, run, values = sum_run_values(0.0)
+    assert characterise.settled(job, run, values)
+    job, run, values = sum_run_values(0.2)
+    assert not characterise.settled(job, run, values)
+    assert characterise.unsettled(job, run, 1, values) == "COUT at 0.200 V, not settled to 0.0 V"
+    with pytest.raises(CharacterisationError, match="input rise, .*: COUT at 0.200 V, not settled"):
+        characterise.edges(job, run, values, {"A&B": 1, "A&!B": 1, "!A&B": 1, "!A&!B": 1})
+
+
+def test_missing_crossing_is_unsettled():
+    job, run, values = sum_run_values(0.0)
+    del values["g0_2_d"]
+    assert not characterise.settled(job, run, values)
+    assert characterise.unsettled(job, run, 2, values) == "no value of g0_2_d"
+
+
+# Signoff's tolerance is the larger of 2 ps and 5%; windows agree within a tenth of it.
+@pytest.mark.parametrize("earlier, later, agrees", [
+    (20e-12, 20.19e-12, True), (20e-12, 20.21e-12, False),  # 2 ps floor
+    (20e-12, 19.81e-12, True), (20e-12, 19.79e-12, False),
+    (1e-9, 1.0049e-9, True), (1e-9, 1.0051e-9, False),  # 5% share
+    (1.0051e-9, 1e-9, False)])
+def test_windows_agree_within_a_tenth_of_the_tolerance(earlier, later, agrees):
+    assert characterise.agree({"g0_1_d": earlier}, {"g0_1_d": later}) is agrees
+
+
+def test_input_charges_agree_within_half_a_percent():
+    assert characterise.agree({"g0_1_h": 2e-15}, {"g0_1_h": 2.0099e-15})
+    assert not characterise.agree({"g0_1_h": 2e-15}, {"g0_1_h": 2.0101e-15})
+    assert not characterise.agree({"g0_1_h": 2.0101e-15}, {"g0_1_h": 2e-15})
+
+
+def scripted_job(tmp_path):
+    arc = characterise.Arc("A", "Y", [State(())], {"-": False})
+    job = Job(characterise.Cell(INV, ["A", "Y"], ["A"], ["Y"], {}, 1, Path("none")), typical(), SAMPLED, tmp_path)
+    job.runs = [Run("g0", arc, State(()), (0, 0), 0.1, 0.01, 2.0), Run("g1", arc, State(()), (0, 1), 0.1, 0.02, 2.0)]
+    return job
+
+
+def settled_values(name, delay):
+    return {f"{name}_1_d": delay, f"{name}_1_s": 30e-12, f"{name}_1_q": -1e-15, f"{name}_1_c": -3.6e-15,
+            f"{name}_1_h": -1.5e-15, f"{name}_1_v": 0.0, f"{name}_2_d": 25e-12, f"{name}_2_s": 35e-12,
+            f"{name}_2_q": -22e-15, f"{name}_2_c": 3.6e-15, f"{name}_2_h": 1.4e-15, f"{name}_2_v": 1.8}
+
+
+def script(monkeypatch, answers):
+    """ngspice stands aside: each deck gets the next values in answers, and its runs are noted."""
+    decks = []
+
+    def run(deck, folder, label, describe=str, optional=()):
+        decks.append((Path(folder).name, sorted({line.split()[2].split("_")[0] for line in deck.splitlines()
+                                                 if line.startswith("meas tran")})))
+        return answers[len(decks) - 1]
+    monkeypatch.setattr(spice, "run", run)
+    return decks
+
+
+def test_grown_run_is_taken_once_two_windows_agree(tmp_path, monkeypatch):
+    unsettled = settled_values("g1", 100e-12)
+    del unsettled["g1_1_d"]
+    decks = script(monkeypatch, [
+        {**settled_values("g0", 20e-12), **unsettled},
+        settled_values("g1", 100e-12),
+        settled_values("g1", 110e-12),  # 10 ps later: an internal node still moves
+        settled_values("g1", 110.4e-12)])
+    job = scripted_job(tmp_path)
+    values = characterise.simulate(job)
+    assert decks == [(tmp_path.name, ["g0", "g1"]), ("window1", ["g1"]), ("window2", ["g1"]), ("window3", ["g1"])]
+    assert [run.window for run in job.runs] == [2.0, 16.0] and job.regrown == 3
+    assert values["g0_1_d"] == 20e-12 and values["g1_1_d"] == 110.4e-12
+
+
+def test_grown_run_whose_figures_keep_moving_fails(tmp_path, monkeypatch):
+    unsettled = settled_values("g1", 100e-12)
+    unsettled["g1_2_v"] = 1.0
+    answers = [{**settled_values("g0", 20e-12), **unsettled}]
+    answers += [settled_values("g1", (100 + 10 * k) * 1e-12) for k in range(characterise.WINDOW_GROWTHS)]
+    script(monkeypatch, answers)
+    with pytest.raises(CharacterisationError, match=r"load 0.02 pF: delays, slews or input charges still move "
+                                                     r"between the 32 and 64 ns windows"):
+        characterise.simulate(scripted_job(tmp_path))
+
+
+def test_grown_run_that_never_settles_fails(tmp_path, monkeypatch):
+    unsettled = settled_values("g1", 100e-12)
+    unsettled["g1_2_v"] = 1.0
+    script(monkeypatch, [{**settled_values("g0", 20e-12), **unsettled}] + [unsettled] * characterise.WINDOW_GROWTHS)
+    with pytest.raises(CharacterisationError, match=r"input fall, slew 0.1 ns, load 0.02 pF: Y at 1.000 V, not settled "
+                                                     r"to 1.8 V within the 64.0 ns window"):
+        characterise.simulate(scripted_job(tmp_path))
+
+
+def slow_job(folder, window=None):
+    cell = characterise.describe_cell(INV, str(CASES / "inv_1_slow.spice"), SCHEMATIC)
+    waveform = characterise.read_waveform(ROOT / "signoff" / "agcell7.toml")
+    job = Job(cell, typical(), waveform, folder)
+    (arc,) = characterise.arcs(cell)
+    job.runs = [characterise.plan_run("g0", cell, arc, arc.states[0], (0, 0), waveform)]
+    if window:
+        job.runs[0].window = window
+    job.leakage = functions.states(cell.inputs)
+    return job
+
+
+def test_slow_cell_is_characterised_in_a_grown_window(tmp_path, monkeypatch):
+    job = slow_job(tmp_path / "grown")
+    first = job.runs[0].window
+    values = characterise.simulate(job)
+    assert job.regrown >= 2 and job.runs[0].window == pytest.approx(first * 2 ** job.regrown)
+    grown = characterise.edges(job, job.runs[0], values, characterise.leakage_values(job, values))
+
+    # A second simulation in one window eight times the grown one
+    monkeypatch.setattr(characterise, "WINDOW_GROWTHS", 0)
+    reference_job = slow_job(tmp_path / "reference", 8 * job.runs[0].window)
+    reference_values = characterise.simulate(reference_job)
+    reference = characterise.edges(reference_job, reference_job.runs[0], reference_values,
+                                   characterise.leakage_values(reference_job, reference_values))
+    for edge, expected in zip(grown, reference):
+        assert edge.delay == pytest.approx(expected.delay, abs=1e-4)
+        assert edge.slew == pytest.approx(expected.slew, abs=1e-4)
+        assert edge.half_charge == pytest.approx(expected.half_charge, rel=1e-3)
+        assert edge.energy == pytest.approx(expected.energy, abs=1e-5)
+
+
+def test_slow_cell_fails_in_the_first_window(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "WINDOW_GROWTHS", 0)
+    job = slow_job(tmp_path / "first")
+    pattern = r"arc A to Y \(-\), input rise, slew 0.01 ns, load 0.0005 pF: Y at .* not settled to 0.0 V within the 0.35213 ns"
+    with pytest.raises(CharacterisationError, match=pattern):
+        characterise.simulate(job)
+
+
 # SINGLE-EDGE RUNS
 
 def test_single_edge_runs_equal_the_two_edge_run(tmp_path):
@@ -335,11 +514,47 @@ def test_garbled_netlist_fails_naming_cell_and_corner(tmp_path):
         characterise.simulate(job)
 
 
-def test_output_that_never_crosses_fails_naming_the_arc(tmp_path):
+def test_output_that_never_crosses_fails_naming_the_arc(tmp_path, monkeypatch):
+    # Each growth loads the models again for about 10 s, and one shows the path.
+    monkeypatch.setattr(characterise, "WINDOW_GROWTHS", 1)
     job = single_run_job(tmp_path, CASES / "inv_1_stuck.spice")
-    pattern = r"agcell7__inv_1 at tt_025C_1v80: arc A to Y \(-\), input rise, .*no crossing"
+    window = job.runs[0].window
+    pattern = (r"agcell7__inv_1 at tt_025C_1v80: arc A to Y \(-\), input rise, .*50% delay: the measure finds "
+               rf"no crossing in a {2 * window} ns window; see .*window1/run.log")
     with pytest.raises(SimulationError, match=pattern):
         characterise.simulate(job)
+
+
+RC_DECK = """* RC whose output reaches 0.63 V but never 0.9 V
+v1 a 0 pwl(0 0 1p 1)
+r1 a b 1k
+c1 b 0 1p
+.control
+tran 10p 1n
+meas tran high when v(b)=0.9 rise=1
+echo "@ high = $&high"
+meas tran low when v(b)=0.1 rise=1
+echo "@ low = $&low"
+.endc
+.end
+"""
+
+
+def test_optional_measure_that_fails_is_left_out(tmp_path):
+    values = spice.run(RC_DECK, tmp_path, "rc", optional={"high"})
+    assert list(values) == ["low"] and values["low"] == pytest.approx(1.054e-10, rel=0.01)
+
+
+@pytest.mark.parametrize("optional", [set(), {"low"}])
+def test_measure_that_fails_and_is_not_optional_is_refused(tmp_path, optional):
+    with pytest.raises(SimulationError, match=r"^rc: high: the measure finds no crossing"):
+        spice.run(RC_DECK, tmp_path, "rc", optional=optional)
+
+
+def test_other_errors_stand_beside_an_optional_measure(tmp_path):
+    deck = RC_DECK.replace('echo "@ low = $&low"', 'echo "@ low = $&low"\nlet x = v(nowhere)')
+    with pytest.raises(SimulationError, match=r"^rc: ngspice reports"):
+        spice.run(deck, tmp_path, "rc", optional={"high"})
 
 
 def test_unparsed_result_line_is_refused():
