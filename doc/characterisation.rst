@@ -87,10 +87,33 @@ screening runs a corner.
 One transient gives both edges of a grid point. The input rises, the output
 settles, the input falls, and the output settles again. Where a side state
 is the slowest for one output edge only, its runs hold that edge alone, and
-an input that falls starts high from a DC operating point. Each window is
-the input edge plus 0.3 ns plus 60 ns per pF of load per unit of drive,
-about four time constants of the slowest output at ss_n40C_1v60, and the
-output must end each window within 2% of its rail.
+an input that falls starts high from a DC operating point. Each window
+starts as the input edge plus 0.3 ns plus 60 ns per pF of load per unit of
+drive, about four time constants of the slowest output at ss_n40C_1v60.
+Every output, the arc's and the others, must end each window within 2% of
+its rail.
+
+A cell slower than that first window is run again rather than refused.
+
+- A run whose delay or slew finds no crossing, or whose outputs end a
+  window off their rails, runs again with the others that did, in windows
+  twice as long.
+- A grown run is taken once it has settled in two windows in a row and its
+  delays, slews and input charges to 50% agree within a tenth of signoff's
+  tolerance, the larger of 5% and 2 ps (0.5% for the charges). An internal
+  node can still move after the outputs have settled, and the next edge
+  would start from it.
+- After five growths, 32 times the first window, the run fails as a missed
+  crossing or an unsettled output.
+- Each growth loads the models again, about 10 s a deck. Each cell's line
+  from the characterise stage gives the count of runs run again.
+
+The kit's extracted sky130_fd_sc_hd__fa_1, renamed as a stand-in for
+fa_28t_1 and given a full adder's function in its run's process only, was
+characterised at tt_025C_1v80 on commit 44a9231 in 414 s. Of its 54
+screening and 637 grid runs, 269 ran again in longer windows. Its A to COUT
+fall with B low and CIN high, at the first slew and load, is 406 ps in a
+first window of 352 ps. A plain deck of the same arc gives 404 ps.
 
 The time step is a 500th of the longer of the input edge and an output edge
 of 40 ns per pF of load per unit of drive, and never less than 0.99 ps.
@@ -147,11 +170,12 @@ is one, the arc, edge, slew and load. Nothing is written as zero.
 
 - The extracted netlist is missing, holds another cell, or has ports other
   than the schematic's.
-- ngspice exits with an error, reports an error in its log, or a measure
-  finds no crossing.
+- ngspice exits with an error or reports an error in its log, or a
+  measure finds no crossing after five growths.
 - A result line cannot be read as a number.
-- The output has not settled to its rail at the end of a window, or an
-  input's charge has the wrong sign.
+- An output has not settled to its rail at the end of a window after five
+  growths, or a grown run's figures still move, or an input's charge has
+  the wrong sign.
 - A leakage figure is not positive.
 
 Verilog delays
