@@ -112,10 +112,10 @@ The kit's extracted sky130_fd_sc_hd__fa_1, renamed as a stand-in for
 fa_28t_1 and given a full adder's function in its run's process only, was
 characterised at tt_025C_1v80 on commit 44a9231 in 414 s. Of its 54
 screening and 637 grid runs, 269 ran again in longer windows. Its A to COUT
-fall with B low and CIN high, at the first slew and load, is 406 ps in a
-first window of 352 ps. A plain ngspice deck of the same arc on the same
-netlist, with a linear input ramp of 12.5 ps and 0.5 fF on each output,
-also gives 406 ps.
+fall with B low and CIN high, at the first slew and load, is 406 ps, where
+the first window is 352 ps. One run of a plain ngspice deck of the same arc
+on the same netlist, that day, with a linear input ramp of 12.5 ps and
+0.5 fF on each output, also gives 406 ps.
 
 The time step is a 500th of the longer of the input edge and an output edge
 of 40 ns per pF of load per unit of drive, and never less than 0.99 ps.
