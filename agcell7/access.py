@@ -11,17 +11,23 @@ from agcell7 import template as t
 from agcell7.lef import um
 
 DEFAULT_LEF = "build/lef/agcell7__*.lef"
-TRACKS = range(2, t.TRACKS_PER_ROW)  # horizontal tracks clear of the rails
-LEAST_FREE_TRACKS = 3
+PREFIX = f"{t.LIBRARY}__"
+ADDER_FAMILIES = ("ha", "fa", "cmpr42")
+SIMPLE_FAMILIES = ("inv", "buf", "and2", "tie", "tap", "fill")
+CROSSING_TRACKS = range(2, t.TRACKS_PER_ROW)  # horizontal tracks clear of the rails
+THROUGH_TRACKS = (2, 4, 6)  # the set maps onto itself in a flipped row
+EDGE_CLEARANCE = rules.MET1_SPACE // 2  # 70, half of m1.2 on each side of an abutment
 LAYERS = ("li1", "met1", "nwell", "pwell")
 USES = ("SIGNAL", "POWER", "GROUND")
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
 SYMMETRIES = ("X", "Y", "R90")
 NUMBER = re.compile(r"^-?\d+(\.\d+)?$")
 
+# The landing is sized for m1.6 (0.32 x 0.26 is 0.0832 um2), which also gives
+# the mcon more than the m1.4 and m1.5 enclosures.
 HALF_MCON = rules.MCON_SIZE // 2
-HALF_LANDING_SIDE = HALF_MCON + rules.MET1_ENCLOSE_MCON  # 115
-HALF_LANDING_END = HALF_MCON + rules.MET1_ENCLOSE_MCON_END  # 145
+HALF_LANDING_LONG = 160
+HALF_LANDING_SHORT = 130
 
 
 class AccessError(ValueError):
@@ -346,15 +352,33 @@ def parse_lef(text, name):
 
 # CHECKS
 
+def listed(items, conjunction="and"):
+    words = [str(item) for item in items]
+    return ", ".join(words[:-1]) + f" {conjunction} " + words[-1] if len(words) > 1 else "".join(words)
+
+
+def classify(name):
+    """adder or simple, from the family in the cell's name; AccessError when the name gives neither."""
+    family, _, variant = name.removeprefix(PREFIX).partition("_")
+    if not name.startswith(PREFIX) or not family or not variant:
+        raise AccessError(f"{name}: cannot class the cell, its name is not {PREFIX}<family>_<variant>")
+    if family in ADDER_FAMILIES:
+        return "adder"
+    if family in SIMPLE_FAMILIES:
+        return "simple"
+    raise AccessError(f"{name}: cannot class the cell, family {family} is neither an adder "
+                      f"({listed(ADDER_FAMILIES, 'or')}) nor a simple cell ({listed(SIMPLE_FAMILIES, 'or')})")
+
+
 def crossings(macro):
     """Crossings of the vertical li1 tracks inside the cell with tracks 2 to 6, by x then y."""
     return [(x, t.track_y(k)) for x in range(t.LI_X_OFFSET, macro.width, t.LI_X_PITCH)
-            for k in TRACKS]
+            for k in CROSSING_TRACKS]
 
 
 def landings(x, y):
-    return (centred(x, y, HALF_LANDING_END, HALF_LANDING_SIDE),
-            centred(x, y, HALF_LANDING_SIDE, HALF_LANDING_END))
+    return (centred(x, y, HALF_LANDING_LONG, HALF_LANDING_SHORT),
+            centred(x, y, HALF_LANDING_SHORT, HALF_LANDING_LONG))
 
 
 def crossing_blocker(macro, pin, x, y):
@@ -364,6 +388,9 @@ def crossing_blocker(macro, pin, x, y):
     landing that comes closer to fitting.
     """
     mcon = centred(x, y, HALF_MCON, HALF_MCON)
+
+    # OBS blocks even where it is the pin's own strap, because the router
+    # sees only OBS there and cannot land under it.
     others = [s for s in macro.shapes() if s.owner != pin.name]
 
     li1 = [s for s in others if s.layer == "li1" and overlaps(s.box, mcon)]
@@ -397,12 +424,32 @@ def pin_fault(macro, pin):
     return f"{macro.name}: pin {pin.name} has no free crossing: " + "; ".join(blocked)
 
 
+def is_rail(macro, shape):
+    half = t.RAIL_WIDTH // 2
+    rails = ((0, -half, macro.width, half), (0, t.ROW_HEIGHT - half, macro.width, t.ROW_HEIGHT + half))
+    pin = macro.pins.get(shape.owner)
+    return pin is not None and pin.use in ("POWER", "GROUND") and shape.box in rails
+
+
+def edge_faults(macro):
+    """Cell met1 other than the rails that comes nearer a side edge than EDGE_CLEARANCE."""
+    faults = []
+    cell_met1 = [s for s in macro.shapes() if s.layer == "met1" and not is_rail(macro, s)]
+    for shape in sorted(cell_met1, key=shape_order):
+        for side, gap in (("left", shape.box[0]), ("right", macro.width - shape.box[2])):
+            if gap < EDGE_CLEARANCE:
+                where = f"{um(gap)} from" if gap >= 0 else f"{um(-gap)} beyond"
+                faults.append(f"{macro.name}: {shape} lies {where} the {side} edge, "
+                              f"under {um(EDGE_CLEARANCE)}")
+    return faults
+
+
 def track_blockers(macro):
-    """For each met1 track 2 to 6, the shape nearest a full-width wire on it, or None if free."""
+    """For each of tracks 2, 4 and 6, the shape nearest a full-width met1 wire on it, or None if free."""
     met1 = [s for s in macro.shapes() if s.layer == "met1"]
     half = rules.MET1_WIDTH // 2
     blockers = {}
-    for k in TRACKS:
+    for k in THROUGH_TRACKS:
         wire = (0, t.track_y(k) - half, macro.width, t.track_y(k) + half)
         closest = nearest(met1, wire)
         blocked = closest is not None and closest[0] < rules.MET1_SPACE ** 2
@@ -410,14 +457,13 @@ def track_blockers(macro):
     return blockers
 
 
-def track_fault(macro, blockers):
-    free = sum(1 for shape in blockers.values() if shape is None)
-    if free >= LEAST_FREE_TRACKS:
-        return None
+def track_fault(macro):
     blocked = [f"track {k} (y = {um(t.track_y(k))}) blocked by {shape}"
-               for k, shape in blockers.items() if shape is not None]
-    return (f"{macro.name}: {free} of met1 tracks {TRACKS[0]} to {TRACKS[-1]} free, "
-            f"fewer than {LEAST_FREE_TRACKS}: " + "; ".join(blocked))
+               for k, shape in track_blockers(macro).items() if shape is not None]
+    if not blocked:
+        return None
+    return (f"{macro.name}: met1 tracks {listed(THROUGH_TRACKS)} must stay free in a simple cell: "
+            + "; ".join(blocked))
 
 
 def plural(count, noun):
@@ -438,25 +484,30 @@ def check(paths):
         except AccessError as error:
             faults.append(str(error))
 
-    free = []
+    classes = []
     pins = 0
     for macro in macros:
+        try:
+            classes.append(classify(macro.name))
+        except AccessError as error:
+            faults.append(str(error))
+            classes.append(None)
         for pin in macro.signal_pins():
             pins += 1
             faults.append(pin_fault(macro, pin))
-        blockers = track_blockers(macro)
-        free.append((sum(1 for shape in blockers.values() if shape is None), macro.name))
-        faults.append(track_fault(macro, blockers))
+        faults += edge_faults(macro)
+        if classes[-1] == "simple":
+            faults.append(track_fault(macro))
 
     faults = [fault for fault in faults if fault]
     if faults:
         raise AccessError("\n".join(faults))
 
-    least, name = min(free)
-    fewest = f", fewest in {name}" if least < max(free)[0] else ""
-    return (f"access: {plural(len(macros), 'cell')} in {plural(len(paths), 'LEF file')}, "
+    return (f"access: {plural(len(macros), 'cell')} in {plural(len(paths), 'LEF file')} "
+            f"({classes.count('simple')} simple, {plural(classes.count('adder'), 'adder')}), "
             f"{plural(pins, 'signal pin')} each with a free crossing; "
-            f"at least {least} of met1 tracks {TRACKS[0]} to {TRACKS[-1]} free in every cell{fewest}")
+            f"met1 tracks {listed(THROUGH_TRACKS)} free in every simple cell; "
+            f"no cell met1 within {um(EDGE_CLEARANCE)} of a side edge")
 
 
 # COMMAND LINE
@@ -471,7 +522,8 @@ def default_paths():
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m agcell7.access",
-        description="Pin access and free met1 tracks of every cell in the given LEF files.")
+        description="Pin access, through met1 tracks and side-edge clearance of every cell "
+                    "in the given LEF files.")
     parser.add_argument("lef", nargs="*", help=f"cell LEF files, {DEFAULT_LEF} if none")
     arguments = parser.parse_args(argv)
     try:

@@ -1,10 +1,10 @@
-# Pin A holds one crossing, at (0.23, 0.85); met1 lies 0.14 right of its upright landing
+# Pin A holds one crossing, at (0.23, 0.85); met1 lies 0.14 right of an upright 0.23 x 0.29 landing
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
-MACRO landing_case
+MACRO agcell7__inv_old_landing
   CLASS CORE ;
-  FOREIGN landing_case ;
+  FOREIGN agcell7__inv_old_landing ;
   ORIGIN 0 0 ;
   SIZE 0.92 BY 2.38 ;
   SYMMETRY X Y ;
@@ -37,5 +37,5 @@ MACRO landing_case
     LAYER met1 ;
       RECT 0.485 0.765 0.655 0.935 ;
   END
-END landing_case
+END agcell7__inv_old_landing
 END LIBRARY

@@ -2,9 +2,9 @@
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
-MACRO tracks_case
+MACRO agcell7__inv_tracks_4_to_6
   CLASS CORE ;
-  FOREIGN tracks_case ;
+  FOREIGN agcell7__inv_tracks_4_to_6 ;
   ORIGIN 0 0 ;
   SIZE 0.92 BY 2.38 ;
   SYMMETRY X Y ;
@@ -29,5 +29,5 @@ MACRO tracks_case
     LAYER met1 ;
       RECT 0.17 0.44 0.34 0.98 ;
   END
-END tracks_case
+END agcell7__inv_tracks_4_to_6
 END LIBRARY

@@ -2,9 +2,9 @@
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
-MACRO crossings_case
+MACRO agcell7__inv_two_crossings
   CLASS CORE ;
-  FOREIGN crossings_case ;
+  FOREIGN agcell7__inv_two_crossings ;
   ORIGIN 0 0 ;
   SIZE 0.92 BY 2.38 ;
   SYMMETRY X Y ;
@@ -38,5 +38,5 @@ MACRO crossings_case
     LAYER met1 ;
       RECT 0.145 0.765 0.315 0.935 ;
   END
-END crossings_case
+END agcell7__inv_two_crossings
 END LIBRARY
