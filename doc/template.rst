@@ -250,14 +250,23 @@ its labelled pin boxes. The LEF gives the signal pins on li1, VGND and VPWR
 on the met1 rails, VPB on the n-well and VNB on the pwell, and everything
 else under OBS.
 
-Cells wire in li1 and poly. met1 inside a row cell is allowed only where at
-least three of met1 tracks 2 to 6 stay free across the whole cell and no pin
-loses its access crossing. ``python3 -m agcell7.access`` holds every cell's
-LEF to this after the views are built. A crossing counts as free where the
-mcon lies in the pin's li1 and its met1 landing (0.23 x 0.29, m1.4 and m1.5,
-in either direction) keeps 0.14 (m1.2) from all met1 of other nets and OBS.
-Today no row cell has met1 besides the rails, so all five tracks are free
-over every cell.
+Cells wire in li1 and poly. The adders and the compressor (ha, fa and
+cmpr42 cells) may also use met1 on any track, because an adder's inputs gate
+three or four columns each and its inner nodes join terminals far apart.
+Every other cell keeps met1 tracks 2, 4 and 6 free across its whole width.
+That set maps onto itself in a flipped row, so through tracks line up over
+any mix of simple cells. Cell met1 stays at least 0.07 from the side edges,
+half of m1.2, so two cells side by side keep their met1 apart.
+
+Every signal pin keeps an access crossing where an mcon lies in the pin's
+li1 and a 0.32 x 0.26 met1 landing, in either direction, keeps 0.14 (m1.2)
+from all other met1 and OBS. The landing meets met1's minimum area of
+0.083 um2 (m1.6). The cell's own straps are OBS, so a crossing under a pin's
+own strap does not count.
+
+``python3 -m agcell7.access`` holds every cell's LEF to these rules after
+the views are built. It classes a cell by the family in its name and refuses
+a name it cannot class.
 
 Markers
 -------

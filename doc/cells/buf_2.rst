@@ -164,10 +164,12 @@ tracks. Its LEF is kept in tests/cases/buf_2_met1_jumper.lef, and our
 pin-access check refuses it.
 
 ``python3 -m agcell7.access`` reads each cell's LEF and asks, for every
-signal pin, for one li1 track crossing where an mcon and its 0.23 x 0.29
-met1 landing keep m1.2 from all other metal, and for three of met1 tracks 2
-to 6 free across the cell. In the clean-clone CI run of commit b9d97c9
-(doc/ci.rst) it passed every cell, with all five tracks free over buf_2.
+signal pin, for one li1 track crossing where an mcon and a 0.32 x 0.26 met1
+landing keep m1.2 from all other metal, and, in a simple cell such as buf_2,
+for met1 tracks 2, 4 and 6 free across the cell. In the clean-clone CI run
+of commit b9d97c9 (doc/ci.rst) the check of that time, which asked for three
+free tracks and a 0.23 x 0.29 landing, passed every cell with all five
+tracks free over buf_2.
 
 Area
 ----
