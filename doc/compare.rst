@@ -6,7 +6,8 @@ Design
 
 ``python3 -m benches.compare`` puts each of our cells and the kit's cell of
 the same function on one testbench and measures area, input capacitance,
-worst delay and energy at every locked corner. ``make compare`` runs
+worst delay and energy at every locked corner. A second deck measures each
+cell's leakage alone. ``make compare`` runs
 ``signoff extract`` for both sides and for the kit's inverters that drive
 and load them, then the bench, and writes build/compare/compare.json and a
 short table in build/compare/compare.txt.
@@ -75,6 +76,62 @@ table moved by more than 0.35%, in runs on the working tree of commit
 71f9db3. The 500-step run took 233 s against 22 s.
 ``--steps`` repeats the comparison.
 
+Leakage
+-------
+
+The leakage deck holds the cells alone, without drivers or loads.
+
+- Each cell has one copy for each input state, 4 for a half adder and 8
+  for a full adder. Ideal sources hold its inputs at 0 V or VDD, and its
+  outputs are open.
+- One source feeds VPWR and VPB of each copy, so it carries the current of
+  the off devices and of the n-well. VGND and VNB of every copy share one
+  ground.
+- A DC operating point (``op``) of all copies runs at each corner in its
+  own ngspice run, one thread, in build/compare/runs/CORNER/leakage.
+
+The header adds ``[spice] options`` from the configuration, which sets
+gmin to 1e-15 S. The deck refuses a configuration without a gmin option,
+because ngspice's default of 1e-12 S carries more current than an off
+device at the cold corners. At ss_n40C_1v60 we reran the ha_1 pair's
+leakage deck from ``make compare`` on the working tree of commit 1d44ee3
+with other values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - gmin (S)
+     - Ours, ha_1 (pW)
+     - Kit's ha_1 (pW)
+   * - 1e-12, ngspice's default
+     - 16.2
+     - 16.5
+   * - 1e-14
+     - 1.27
+     - 1.83
+   * - 1e-15
+     - 1.13
+     - 1.70
+   * - 1e-16
+     - 1.12
+     - 1.68
+   * - 1e-17
+     - failed
+     - failed
+
+At 1e-17 S, ngspice's gmin and source stepping both failed, and its
+fallback, a transient to the operating point, gave about 0.4 uW in every
+state. The project's check of the ngspice log rejects such a run, since
+its warnings say ``failed``.
+
+``make compare`` for the ha_1 pair took 34 s on 2 workers, on the working
+tree of commit 1d44ee3. Rerun alone from its folder, the pair's leakage
+deck took 6.5 s and 7.1 s at tt_025C_1v80 in two reruns, nearly all of it
+loading the models, against 7.4 s and 9.2 s for its transient deck. We
+keep the two apart all the same, so that a leakage failure names its own
+run and the transient deck stays as it was measured.
+
 Figures
 -------
 
@@ -103,6 +160,10 @@ Figures
      - VDD times the charge through an output's 0 V source into its four
        loads over the window, taken only where the output rises; a falling
        output subtracts nothing. The loads' own supply is never counted.
+   * - leakage
+     - VDD times the current that the VPWR and VPB source delivers in the
+       operating point, in pW, as the mean over every input state. The JSON
+       also holds each state's figure.
    * - output resistance
      - the slope of ``cell_fall`` and ``cell_rise`` against load at 0.1 ns
        input slew between 0.02 and 0.08 pF, the largest over the cell's
@@ -118,7 +179,16 @@ kit's Liberty.
 The windows carry the leakage of the cell and its drivers, which we do not
 subtract. The kit's Liberty gives 9.7 nW for fa_1 and 4.6 nW for inv_2 at
 ss_100C_1v60, so fa_1 and its three drivers leak about 0.06 fJ a window,
-0.2% of its energy figure.
+0.2% of its energy figure. By the leakage figure of the run on the
+working tree of commit 1d44ee3, our ha_1 leaks 4.9 nW there, 0.012 fJ a
+window.
+
+The kit's Liberty leakage differs from the bench's figure of the same
+cell. In that run, the kit's ha_1 drew 8.7 pW at tt_025C_1v80 and 15 pW at
+ss_100C_1v60, where its Liberty gives 7.8 pW and 10.9 nW. Both sides'
+figures therefore come from the bench, never from a Liberty. For our ha_1
+the run agreed with the ``cell_leakage_power`` of lib/ within 0.02% at
+every corner, because the characteriser takes leakage the same way.
 
 Misses and errors
 -----------------
@@ -132,12 +202,16 @@ with the cell, corner, input, side state, edge and output.
 - A moving output that crossed 50% but ends its window more than 2% of VDD
   from its rail is listed too, as is an output that should hold and ends
   more than 2% from its rail.
+- An output more than 2% of VDD from its rail in the operating point is
+  listed with the cell, corner, input state and output, and the leakage
+  reads ``miss``.
 - A figure that rests on a listed transition reads ``miss`` in the JSON and
   the table: the worst delay, the energy and the capacitance of that pin
   and edge. The area and the other pins are still printed.
 - An ngspice error, a failed measure or an unparsed or missing result
   line is an error, and leaves its corner without figures. The other
-  corners still run.
+  corners still run. This holds for the leakage run too, as does a supply
+  current that is zero or negative.
 - A missing netlist or ports other than the function's stop the bench
   before it simulates. A missing LEF is an error, and the area reads
   ``error``.
@@ -224,7 +298,7 @@ an inv_2 edge into 9.7 fF. Each corner took 17 s to 24 s on one core, and
 Tests
 -----
 
-tests/test_compare.py runs in about 25 s, with ngspice at tt_025C_1v80 only.
+tests/test_compare.py runs in about 60 s, with ngspice at tt_025C_1v80 only.
 
 - The tour of one, two and three inputs holds each transition once and
   returns to all inputs low.
@@ -241,13 +315,32 @@ tests/test_compare.py runs in about 25 s, with ngspice at tt_025C_1v80 only.
   capacitance between 0.95 and 1.2 times four of the kit's Liberty inv_1
   inputs. The energy of the transition must lie within 3% of VDD times the
   supply charge less VDD times the load charge of the hand deck.
+- The leakage deck holds each input state of a cell once, takes the
+  supply current with the sign of a delivering source and carries the
+  gmin option. A configuration without gmin is refused.
+- The leakage of made-up currents of 10, 20, 30 and 100 pA in the four
+  states of and2_1, given in both orders, is their mean times VDD, 72 pW.
+  No three of the states give that mean. A state with no value fails, and
+  so does a state list one short.
+- inv_1's extracted netlist against tests/cases/compare_leakage_inv_1_off.sp,
+  a DC run of an off nfet_01v8 of 0.43 um and an off pfet_01v8 of 0.86 um
+  alone, each with VDD across it. The figure must lie within 25% of VDD
+  times the mean of the two off currents, and the state with A high within
+  25% of the pfet's power.
+- An output off its rail in the operating point is a named miss, and the
+  leakage reads ``miss``.
 - The kit's ha_1 with SUM tied to VGND through 1 ohm fails with all 8
-  transitions named, and still prints its area.
+  transitions named and with the two states where SUM should be high, and
+  still prints its area.
 - A made-up miss, an output that should hold and moves, a missing result,
   a result given as both a delay and a miss, and an input charge of the
   wrong sign.
 - A stand-in ngspice that prints a garbled line, too few lines or an error
   fails the corner, with no figures.
+- A stand-in ngspice for the leakage deck that prints a garbled value, too
+  few values, a zero or negative current or a ``failed`` warning, or that
+  stops with exit 1, fails the leakage run. Where it stops after a real
+  transient, the corner has no figures.
 
 tests/test_drive.py checks the output resistance. A made-up Liberty gives
 slopes written in the test (6 kohm rising and 4 kohm falling), the largest

@@ -1,6 +1,7 @@
 import json
 import os
 import re
+import shutil
 from pathlib import Path
 
 import pytest
@@ -8,6 +9,7 @@ import pytest
 from agcell7 import functions, spice
 from benches.compare import area, bench, figures, run
 from benches.compare.area import AreaError
+from agcell7.spice import SimulationError
 from benches.compare.bench import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,6 +20,7 @@ CORNER = "tt_025C_1v80"
 VDD = 1.8
 FA = "sky130_fd_sc_hd__fa_1"
 HA = "sky130_fd_sc_hd__ha_1"
+INV = "agcell7__inv_1"
 KIT_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 
@@ -77,15 +80,15 @@ def test_no_arc_is_no_worst_arc():
 
 # RATIOS
 
-def made_up_figures(area, delay, energy, capacitance, drive):
+def made_up_figures(area, delay, energy, capacitance, leakage, drive):
     return {"area_um2": area, "worst_delay_ps": delay, "energy_fj": energy, "capacitance_ff": capacitance,
-            "drive_kohm": drive}
+            "leakage_pw": leakage, "drive_kohm": drive}
 
 
 OURS = made_up_figures(12.0428, 150.0, 30.0, {"A": {"rise": 2.0, "fall": 2.4}, "B": {"rise": 1.9, "fall": 2.2}},
-                       {"X fall": 3.0, "X rise": 4.5})
+                       765.0, {"X fall": 3.0, "X rise": 4.5})
 KIT = made_up_figures(12.512, 200.0, 24.0, {"A": {"rise": 1.6, "fall": 2.0}, "B": {"rise": 1.8, "fall": 1.7}},
-                      {"X fall": 2.0, "X rise": 5.0})
+                      8.5, {"X fall": 2.0, "X rise": 5.0})
 
 
 @pytest.mark.parametrize("rise, fall", [(1.7, 2.3), (2.3, 1.7)])
@@ -95,23 +98,24 @@ def test_largest_capacitance_in_either_order(rise, fall):
 
 
 def test_ratios_of_ours_over_the_kit():
-    # 12.0428 / 12.512 um2, 150 / 200 ps, 30 / 24 fJ, 2.4 / 2.0 fF, 3.0 / 2.0 and 4.5 / 5.0 kohm
+    # 12.0428 / 12.512 um2, 150 / 200 ps, 30 / 24 fJ, 2.4 / 2.0 fF, 765 / 8.5 pW, 3.0 / 2.0 and 4.5 / 5.0 kohm
     assert figures.ratios(OURS, KIT) == {"area": pytest.approx(0.9625), "worst_delay": pytest.approx(0.75),
                                          "energy": pytest.approx(1.25), "largest_capacitance": pytest.approx(1.2),
-                                         "fall_resistance": pytest.approx(1.5), "rise_resistance": pytest.approx(0.9)}
+                                         "leakage": pytest.approx(90.0), "fall_resistance": pytest.approx(1.5),
+                                         "rise_resistance": pytest.approx(0.9)}
 
 
 @pytest.mark.parametrize("swap", [False, True])
 def test_figure_missing_on_either_side_reads_as_its_reason(swap):
     ours = dict(OURS, worst_delay_ps=figures.MISS, capacitance_ff={"A": {"rise": 2.0, "fall": figures.MISS}})
-    kit = dict(KIT, energy_fj=figures.MISS)
+    kit = dict(KIT, energy_fj=figures.MISS, leakage_pw=figures.MISS)
     del kit["drive_kohm"]
     if swap:
         ours, kit = kit, ours
     found = figures.ratios(ours, kit)
     assert found.pop("area") == pytest.approx(1.039 if swap else 0.9625)
     assert found == {"worst_delay": figures.MISS, "energy": figures.MISS, "largest_capacitance": figures.MISS,
-                     "fall_resistance": figures.ERROR, "rise_resistance": figures.ERROR}
+                     "leakage": figures.MISS, "fall_resistance": figures.ERROR, "rise_resistance": figures.ERROR}
 
 
 # AREA
@@ -158,6 +162,7 @@ def test_pairs_and_cells_from_the_command_line():
 AND2 = bench.Cell("agcell7__and2_1", ["A", "B", "X", "VGND", "VNB", "VPB", "VPWR"], ["A", "B"],
                   {"X": functions.parse("A&B")}, Path("made-up"))
 CORNER_TT = spice.Corner(CORNER, "tt", VDD, 25.0)
+AND2_LEAKAGE = {"A=0 B=0": 18.0, "A=0 B=1": 18.0, "A=1 B=0": 18.0, "A=1 B=1": 18.0}  # pW
 
 
 def made_up_values(cell):
@@ -193,7 +198,7 @@ def test_energy_of_made_up_charges():
     assert rising.energy_fj == pytest.approx(10.8)
     # no output rises: 1.8 V * 15 fC = 27 fJ
     assert quiet.energy_fj == pytest.approx(27.0)
-    figure = figures.cell_figures(AND2, CORNER_TT, results, misses, 5.474)
+    figure = figures.cell_figures(AND2, CORNER_TT, results, misses, 5.474, AND2_LEAKAGE)
     # two of the eight transitions raise X
     assert figure["energy_fj"] == pytest.approx((2 * 10.8 + 6 * 27.0) / 8)
     assert figure["load_cv2_fj"] == pytest.approx(1.8 * 9)
@@ -214,7 +219,7 @@ def test_output_that_stays_is_a_named_miss():
     assert [miss.describe() for miss in misses][0] == (
         "agcell7__and2_1 at tt_025C_1v80: B rise with A=1, X rise: "
         "no 50% crossing inside the window (from 0.000 V to 0.000 V)")
-    figure = figures.cell_figures(AND2, CORNER_TT, results, misses, 5.474)
+    figure = figures.cell_figures(AND2, CORNER_TT, results, misses, 5.474, AND2_LEAKAGE)
     assert figure["worst_delay_ps"] == figure["energy_fj"] == figure["worst_arc"] == figures.MISS
     assert figure["capacitance_ff"]["B"]["rise"] == figures.MISS
     assert figure["capacitance_ff"]["A"]["rise"] == pytest.approx(2 / 1.8, abs=1e-4)
@@ -249,6 +254,97 @@ def test_input_charge_of_the_wrong_sign_fails():
     values["c0_w0_in"] = -values["c0_w0_in"]
     with pytest.raises(BenchError, match="input charge -2 fC has the wrong sign"):
         bench.measured(AND2, CORNER_TT, values)
+
+
+# LEAKAGE
+
+def made_up_operating_point(cell, currents):
+    """Every value that the leakage deck echoes, with each state's supply current in A and each output on its rail."""
+    values = {}
+    for k, (state, current) in enumerate(zip(functions.states(cell.inputs), currents)):
+        values[f"c0_s{k}_supply"] = current
+        values.update({f"c0_s{k}_{pin.lower()}_level": VDD * functions.evaluate(tree, state)
+                       for pin, tree in cell.outputs.items()})
+    return values
+
+
+def test_leakage_deck_holds_every_input_state_once():
+    text = bench.leakage_deck([AND2], CORNER_TT, CONFIG)
+    assert len(re.findall(r"^xc0_s\d_dut ", text, re.M)) == 4
+    assert re.findall(r"^vc0_s\d_in_a \S+ 0 (\S+)$", text, re.M) == ["0", "0", "1.8", "1.8"]
+    assert re.findall(r"^vc0_s\d_in_b \S+ 0 (\S+)$", text, re.M) == ["0", "1.8", "0", "1.8"]
+    assert "let c0_s3_supply = -i(vc0_s3_dut)" in text
+    assert ".option gmin=1e-15" in text
+
+
+def test_leakage_deck_without_gmin_is_refused(tmp_path):
+    config = tmp_path / "plain.toml"
+    config.write_text('[spice]\noptions = ""\n')
+    with pytest.raises(BenchError, match="set no gmin"):
+        bench.leakage_deck([AND2], CORNER_TT, str(config))
+
+
+@pytest.mark.parametrize("currents", [(10e-12, 20e-12, 30e-12, 100e-12), (100e-12, 30e-12, 20e-12, 10e-12)])
+def test_leakage_is_the_mean_over_every_input_state(currents):
+    states, misses = bench.leakage(AND2, CORNER_TT, made_up_operating_point(AND2, currents))
+    assert not misses
+    assert list(states) == ["A=0 B=0", "A=0 B=1", "A=1 B=0", "A=1 B=1"]
+    assert states["A=1 B=1"] == pytest.approx(VDD * currents[3] * 1e12)
+
+    # 1.8 V * (10 + 20 + 30 + 100 pA) / 4 = 72 pW, where any three of the states give 36 to 90 pW
+    assert figures.leakage(states) == pytest.approx(72.0)
+    results, _ = bench.measured(AND2, CORNER_TT, made_up_values(AND2))
+    figure = figures.cell_figures(AND2, CORNER_TT, results, [], 5.474, states)
+    assert figure["leakage_pw"] == pytest.approx(72.0)
+    assert len(figure["leakage_states_pw"]) == 4
+
+
+def test_leakage_with_a_state_dropped_fails(monkeypatch):
+    values = made_up_operating_point(AND2, (10e-12, 20e-12, 30e-12, 100e-12))
+    del values["c0_s3_supply"]
+    with pytest.raises(BenchError, match="A=1 B=1: no value for c0_s3_supply"):
+        bench.leakage(AND2, CORNER_TT, values)
+
+    values = made_up_operating_point(AND2, (10e-12, 20e-12, 30e-12, 100e-12))
+    every = functions.states
+    monkeypatch.setattr(functions, "states", lambda names: every(names)[1:])
+    with pytest.raises(BenchError, match="leakage of 3 input states, not 4"):
+        bench.leakage(AND2, CORNER_TT, values)
+
+
+def test_output_off_its_rail_in_the_operating_point_is_a_named_miss():
+    values = made_up_operating_point(AND2, (10e-12, 20e-12, 30e-12, 100e-12))
+    values["c0_s3_x_level"] = 0.9
+    states, misses = bench.leakage(AND2, CORNER_TT, values)
+    assert [miss.describe() for miss in misses] == [
+        "agcell7__and2_1 at tt_025C_1v80: A=1 B=1, X at 0.900 V in the operating point, off its 1.8 V rail"]
+    results, _ = bench.measured(AND2, CORNER_TT, made_up_values(AND2))
+    figure = figures.cell_figures(AND2, CORNER_TT, results, [], 5.474, states, misses)
+    assert figure["leakage_pw"] == figures.MISS
+    assert figure["energy_fj"] == pytest.approx((2 * 10.8 + 6 * 27.0) / 8)
+    assert figure["misses"] == [{"cell": "agcell7__and2_1", "corner": CORNER, "state": "A=1 B=1", "output": "X",
+                                 "output_edge": "hold",
+                                 "reason": "at 0.900 V in the operating point, off its 1.8 V rail"}]
+
+
+# INV_1 LEAKAGE AGAINST ITS OFF DEVICES
+
+def test_leakage_of_inv_1_against_its_two_off_devices(tmp_path):
+    corner = spice.corner(CORNER)
+    folder = tmp_path / "devices"
+    folder.mkdir()
+    (folder / "header.spice").write_text("\n".join(spice.header(corner, CONFIG)) + "\n")
+    off = spice.run((CASES / "compare_leakage_inv_1_off.sp").read_text(), folder, "inv_1 off devices")
+    assert 0 < off["ioff_n"] < off["ioff_p"]
+
+    # A low leaves the nfet off and A high the pfet: 1.8 V * (0.05 pA + 220 pA) / 2 = 198 pW
+    expected = VDD * (off["ioff_n"] + off["ioff_p"]) / 2 * 1e12
+    cell = bench.describe_cell(INV, extracted(INV))
+    [(states, misses)] = bench.simulate_leakage([cell], corner, tmp_path / "cell", CONFIG)
+    assert not misses
+    assert list(states) == ["A=0", "A=1"]
+    assert figures.leakage(states) == pytest.approx(expected, rel=0.25)
+    assert states["A=1"] == pytest.approx(VDD * off["ioff_p"] * 1e12, rel=0.25)
 
 
 # KIT FA_1 AGAINST A HAND CALCULATION
@@ -314,10 +410,19 @@ def test_fa_1_figures_cover_every_transition(fa_1):
     for pin in ("A", "B", "CIN"):
         for edge in ("rise", "fall"):
             assert 0.8 < fa_1["capacitance_ff"][pin][edge] / (1000 * kit_capacitance_pf(FA, pin)) < 1.35
+    assert len(fa_1["leakage_states_pw"]) == 8
+    assert fa_1["leakage_pw"] == pytest.approx(sum(fa_1["leakage_states_pw"].values()) / 8, abs=1e-3)
     assert fa_1["misses"] == []
 
 
 # FAILURES
+
+def stand_in_ngspice(tmp_path, monkeypatch, script):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "ngspice").write_text(f"#!/bin/sh\n{script}\n")
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
 
 def test_output_that_never_crosses_fails_with_each_miss_named(tmp_path, capsys):
     netlist = tmp_path / "ha_1_stuck.spice"
@@ -329,8 +434,9 @@ def test_output_that_never_crosses_fails_with_each_miss_named(tmp_path, capsys):
     assert code == 1
     figure = found["cells"][HA][CORNER]
     assert figure["area_um2"] == pytest.approx(12.512)
-    assert figure["worst_delay_ps"] == figure["energy_fj"] == figures.MISS
-    assert len(found["misses"]) == 8 and {miss["output"] for miss in found["misses"]} == {"SUM"}
+    assert figure["worst_delay_ps"] == figure["energy_fj"] == figure["leakage_pw"] == figures.MISS
+    assert len(found["misses"]) == 10 and {miss["output"] for miss in found["misses"]} == {"SUM"}
+    assert [miss["state"] for miss in found["misses"] if "state" in miss] == ["A=0 B=1", "A=1 B=0"]
     assert {"cell": HA, "corner": CORNER, "input": "A", "side": "B=0", "edge": "rise", "output": "SUM",
             "output_edge": "rise"}.items() <= found["misses"][0].items()
     error = capsys.readouterr().err
@@ -346,14 +452,42 @@ def test_output_that_never_crosses_fails_with_each_miss_named(tmp_path, capsys):
 ])
 def test_missing_or_garbled_ngspice_output_fails(tmp_path, monkeypatch, capsys, printed, says):
     extracted(FA)
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    (tools / "ngspice").write_text(f"#!/bin/sh\n{printed}\n")
-    (tools / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    stand_in_ngspice(tmp_path, monkeypatch, printed)
     code, found, table = compare(tmp_path, FA)
     assert code == 1
     assert found["cells"] == {}
     assert says in found["errors"][0] and found["errors"][0].startswith(CORNER)
     assert says in capsys.readouterr().err
+    assert "Errors" in table
+
+
+OFF = 'echo "@ c0_s0_supply = 1e-13"; echo "@ c0_s0_y_level = 1.8"'
+
+
+@pytest.mark.parametrize("printed, says", [
+    (OFF + '; echo "@ c0_s1_supply = 2,2e-10"', "unparsed result line '@ c0_s1_supply = 2,2e-10'"),
+    (OFF, "agcell7__inv_1 at tt_025C_1v80, A=1: no value for c0_s1_supply in the ngspice output"),
+    (OFF + '; echo "@ c0_s1_supply = 0"; echo "@ c0_s1_y_level = 0"', "A=1: supply current 0 A is not positive"),
+    (OFF + '; echo "@ c0_s1_supply = -2.2e-10"; echo "@ c0_s1_y_level = 0"',
+     "A=1: supply current -2.2e-10 A is not positive"),
+    (OFF + '; echo "Warning: source stepping failed"', "ngspice reports 'Warning: source stepping failed'"),
+    (OFF + "; exit 1", "ngspice exit 1"),
+])
+def test_missing_or_garbled_operating_point_fails(tmp_path, monkeypatch, printed, says):
+    cell = bench.describe_cell(INV, ROOT / "netlist" / f"{INV}.spice")
+    stand_in_ngspice(tmp_path, monkeypatch, printed)
+    with pytest.raises((BenchError, SimulationError), match=re.escape(says)):
+        bench.simulate_leakage([cell], spice.corner(CORNER), tmp_path / "run", CONFIG)
+
+
+def test_leakage_run_that_stops_fails_its_corner(tmp_path, monkeypatch, capsys):
+    extracted(HA)
+    real = shutil.which("ngspice")
+    assert real, "ngspice is not installed"
+    stand_in_ngspice(tmp_path, monkeypatch, f'grep -qx op run.sp || exec {real} "$@"\n{OFF}\nexit 1')
+    code, found, table = compare(tmp_path, HA)
+    assert code == 1
+    assert found["cells"] == {}
+    assert found["errors"][0].startswith(f"{CORNER}: leakage of 1 cells at {CORNER}: ngspice exit 1")
+    assert "ngspice exit 1" in capsys.readouterr().err
     assert "Errors" in table

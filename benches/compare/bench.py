@@ -20,6 +20,7 @@ FUNCTIONS = {
     "agcell7__ha_1": HALF_ADDER,
     "agcell7__fa_28t_1": FULL_ADDER,
     "agcell7__and2_1": {"X": "A&B"},
+    "agcell7__inv_1": {"Y": "!A"},
     "sky130_fd_sc_hd__ha_1": HALF_ADDER,
     "sky130_fd_sc_hd__fa_1": FULL_ADDER,
     "sky130_fd_sc_hd__and2_1": {"X": "A&B"},
@@ -256,7 +257,7 @@ def window_lines(prefix, cell, k, transition, vdd):
     return lines
 
 
-def deck(cells, corner, waveform, driver, load, steps=STEPS_PER_EDGE):
+def deck(cells, corner, waveform, driver, load, steps=STEPS_PER_EDGE, config=spice.CONFIG):
     """Every cell in its own fixture in one transient, which loads the models once."""
     vdd = corner.vdd
     driver_path, driver_ports = driver
@@ -264,7 +265,7 @@ def deck(cells, corner, waveform, driver, load, steps=STEPS_PER_EDGE):
     tours = [transitions(cell.inputs) for cell in cells]
     includes = dict.fromkeys(str(Path(p).resolve()) for p in [driver_path, load_path] + [c.netlist for c in cells])
     lines = [f"* {', '.join(cell.name for cell in cells)} at {corner.name}, every single-input transition"]
-    lines += spice.header(corner)
+    lines += spice.header(corner, config)
     lines += [f".include {path}" for path in includes]
     lines.append("vgnd vgnd 0 0")
     for index, (cell, (states, _)) in enumerate(zip(cells, tours)):
@@ -400,8 +401,109 @@ def measured(cell, corner, values, prefix=fixture_prefix(0)):
     return results, misses
 
 
-def simulate(cells, corner, waveform, folder, driver, load, steps=STEPS_PER_EDGE):
+def simulate(cells, corner, waveform, folder, driver, load, steps=STEPS_PER_EDGE, config=spice.CONFIG):
     """[(measured transitions, misses)] of each cell, in the order given."""
-    text = deck(cells, corner, waveform, driver, load, steps)
+    text = deck(cells, corner, waveform, driver, load, steps, config)
     values = spice.run(text, folder, f"{len(cells)} cells at {corner.name}", describer(cells, corner))
     return [measured(cell, corner, values, fixture_prefix(index)) for index, cell in enumerate(cells)]
+
+
+# LEAKAGE
+
+def leakage_prefix(index, k):
+    return f"c{index}_s{k}"
+
+
+def state_text(state):
+    return " ".join(f"{pin}={value}" for pin, value in state.items())
+
+
+def leakage_fixture(prefix, cell, state, vdd):
+    """The cell alone with its inputs held by ideal sources and its outputs open."""
+    lines = [f"* {prefix}: {cell.name}, {state_text(state)}",
+             f"v{prefix}_dut {prefix}_dut 0 {vdd:g}"]
+    lines += [f"v{prefix}_in_{pin.lower()} {prefix}_in_{pin.lower()} 0 {vdd * value:g}" for pin, value in state.items()]
+    nets = supply_nets(f"{prefix}_dut")
+    nets.update({pin: f"{prefix}_in_{pin.lower()}" for pin in cell.inputs})
+    nets.update({pin: f"{prefix}_out_{pin.lower()}" for pin in cell.outputs})
+    lines.append(instance(f"x{prefix}_dut", cell.name, cell.ports, nets))
+    return lines
+
+
+def leakage_deck(cells, corner, config=spice.CONFIG):
+    """One operating point of every cell in every input state."""
+    # The deck refuses a configuration without a gmin option, because ngspice's
+    # default of 1e-12 S passes more current than an off device at the cold corners.
+    if "gmin" not in spice.options(config):
+        raise BenchError(f"{config}: [spice] options set no gmin, which leakage needs")
+    vdd = corner.vdd
+    includes = dict.fromkeys(str(Path(cell.netlist).resolve()) for cell in cells)
+    lines = [f"* {', '.join(cell.name for cell in cells)} at {corner.name}, supply current in every input state"]
+    lines += spice.header(corner, config)
+    lines += [f".include {path}" for path in includes]
+    lines.append("vgnd vgnd 0 0")
+    for index, cell in enumerate(cells):
+        for k, state in enumerate(functions.states(cell.inputs)):
+            lines += leakage_fixture(leakage_prefix(index, k), cell, state, vdd)
+
+    lines += [".control", "op"]
+    for index, cell in enumerate(cells):
+        for k, _ in enumerate(functions.states(cell.inputs)):
+            prefix = leakage_prefix(index, k)
+            items = {f"{prefix}_supply": f"-i(v{prefix}_dut)"}
+            items.update({f"{prefix}_{pin.lower()}_level": f"v({prefix}_out_{pin.lower()})" for pin in cell.outputs})
+            lines += [f"let {item} = {expression}" for item, expression in items.items()]
+            lines += [f'echo "@ {item} = $&{item}"' for item in items]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+@dataclass
+class StateMiss:
+    cell: str
+    corner: str
+    state: dict
+    output: str
+    level: float
+    rail: float
+
+    def describe(self):
+        return (f"{self.cell} at {self.corner}: {state_text(self.state)}, {self.output} at {self.level:.3f} V "
+                f"in the operating point, off its {self.rail:g} V rail")
+
+    def record(self):
+        return {"cell": self.cell, "corner": self.corner, "state": state_text(self.state), "output": self.output,
+                "output_edge": OUTPUT_EDGES[None],
+                "reason": f"at {self.level:.3f} V in the operating point, off its {self.rail:g} V rail"}
+
+
+def leakage(cell, corner, values, index=0):
+    """Supply power in pW of each input state, drawn through VPWR and VPB, and each output off its rail.
+
+    A current that is not positive or a state without a value raises.
+    """
+    vdd = corner.vdd
+    label = f"{cell.name} at {corner.name}"
+    found, misses = {}, []
+    for k, state in enumerate(functions.states(cell.inputs)):
+        prefix = leakage_prefix(index, k)
+        where = f"{label}, {state_text(state)}"
+        current = value(values, f"{prefix}_supply", where)
+        if current <= 0:
+            raise BenchError(f"{where}: supply current {current:.4g} A is not positive")
+        for pin, tree in cell.outputs.items():
+            level = value(values, f"{prefix}_{pin.lower()}_level", where)
+            rail = vdd if functions.evaluate(tree, state) else 0.0
+            if abs(level - rail) > SETTLED_SHARE * vdd:
+                misses.append(StateMiss(cell.name, corner.name, state, pin, level, rail))
+        found[state_text(state)] = vdd * current * 1e12
+    if len(found) != 1 << len(cell.inputs):
+        raise BenchError(f"{label}: leakage of {len(found)} input states, not {1 << len(cell.inputs)}")
+    return found, misses
+
+
+def simulate_leakage(cells, corner, folder, config=spice.CONFIG):
+    """({input state: pW}, misses) of each cell, in the order given."""
+    text = leakage_deck(cells, corner, config)
+    values = spice.run(text, folder, f"leakage of {len(cells)} cells at {corner.name}")
+    return [leakage(cell, corner, values, index) for index, cell in enumerate(cells)]

@@ -60,8 +60,16 @@ def transition_record(result):
             "missed": result.missed}
 
 
-def cell_figures(cell, corner, results, misses, area):
-    """The figures of one cell at one corner; a figure that rests on a missed transition reads 'miss'."""
+def leakage(states):
+    """The mean supply power in pW over the input states."""
+    return round(mean(list(states.values())), 4)
+
+
+def cell_figures(cell, corner, results, misses, area, states, state_misses=()):
+    """The figures of one cell at one corner; a figure that rests on a missed transition or state reads 'miss'.
+
+    states holds the supply power in pW of each input state, and state_misses the outputs off their rails there.
+    """
     vdd = corner.vdd
     missed = any(r.missed for r in results)
     found = arcs(results)
@@ -80,10 +88,12 @@ def cell_figures(cell, corner, results, misses, area):
         "worst_arc": MISS if missed else worst.describe(),
         "energy_fj": MISS if missed else round(mean([r.energy_fj for r in results]), 4),
         "load_cv2_fj": MISS if missed or not rising else round(vdd * mean(rising), 4),
+        "leakage_pw": MISS if state_misses else leakage(states),
+        "leakage_states_pw": {state: round(power, 4) for state, power in states.items()},
         "transition_count": len(results),
         "arc_count": len(found),
         "transitions": [transition_record(r) for r in results],
-        "misses": [m.record() for m in misses],
+        "misses": [m.record() for m in [*misses, *state_misses]],
     }
 
 
@@ -107,6 +117,7 @@ RATIOS = (("area", lambda f: f["area_um2"]),
           ("worst_delay", lambda f: f["worst_delay_ps"]),
           ("energy", lambda f: f["energy_fj"]),
           ("largest_capacitance", largest_capacitance),
+          ("leakage", lambda f: f["leakage_pw"]),
           ("fall_resistance", lambda f: resistance(f, "fall")),
           ("rise_resistance", lambda f: resistance(f, "rise")))
 

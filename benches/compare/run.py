@@ -45,10 +45,16 @@ def read_netlists(words, cells, extracted):
 
 # RUNS
 
-def run_corner(cells, corner, waveform, folder, extracted, steps):
+def run_corner(cells, corner, waveform, folder, extracted, steps, config):
+    """[(measured transitions, misses, leakage of each state, misses of states)] of each cell.
+
+    The leakage has its own deck, since its fixtures hold the cells alone.
+    """
     driver = bench.fixture_netlist(bench.DRIVER, extracted)
     load = bench.fixture_netlist(bench.LOAD, extracted)
-    return bench.simulate(cells, corner, waveform, folder, driver, load, steps)
+    found = bench.simulate(cells, corner, waveform, folder, driver, load, steps, config)
+    leakages = bench.simulate_leakage(cells, corner, folder / "leakage", config)
+    return [transient + leakage for transient, leakage in zip(found, leakages)]
 
 
 def compare(cells, corners, netlists, out, workers, extracted=bench.EXTRACTED, lef=area.OURS, kit_lef=None,
@@ -78,7 +84,7 @@ def compare(cells, corners, netlists, out, workers, extracted=bench.EXTRACTED, l
     def one(corner):
         started = time.monotonic()
         try:
-            found = run_corner(described, corner, waveform, Path(out) / "runs" / corner.name, extracted, steps)
+            found = run_corner(described, corner, waveform, Path(out) / "runs" / corner.name, extracted, steps, config)
         except (BenchError, SimulationError, CharacterisationError) as error:
             return corner, None, str(error), time.monotonic() - started
         return corner, found, None, time.monotonic() - started
@@ -90,8 +96,8 @@ def compare(cells, corners, netlists, out, workers, extracted=bench.EXTRACTED, l
                 errors.append(f"{corner.name}: {error}")
                 continue
             print(f"compare: {len(described)} cells at {corner.name} in {seconds:.1f} s", file=sys.stderr)
-            for cell, (measured, missed) in zip(described, found):
-                figure = figures.cell_figures(cell, corner, measured, missed, areas[cell.name])
+            for cell, (measured, missed, states, state_missed) in zip(described, found):
+                figure = figures.cell_figures(cell, corner, measured, missed, areas[cell.name], states, state_missed)
                 if libs:
                     try:
                         figure["drive_kohm"] = drive.drive(cell.name, corner.name, libs, kit_libs)
@@ -99,7 +105,7 @@ def compare(cells, corners, netlists, out, workers, extracted=bench.EXTRACTED, l
                         figure["drive_kohm"] = figures.ERROR
                         errors.append(f"drive: {error}")
                 results.setdefault(cell.name, {})[corner.name] = figure
-                misses += missed
+                misses += missed + state_missed
     return results, misses, errors
 
 
@@ -128,9 +134,9 @@ def table(results, pairs, corners, misses, errors):
             continue
         lines += [f"{corner.name}", ""]
         header = ("cell", "area um2", "worst delay ps", "energy fJ", "input fF rise/fall", "kohm fall/rise",
-                  "worst arc")
+                  "leakage pW", "worst arc")
         body = [(cell, shown(f["area_um2"], 3), shown(f["worst_delay_ps"]), shown(f["energy_fj"], 2),
-                 capacitance_text(f), drive_text(f), f["worst_arc"]) for cell, f in rows]
+                 capacitance_text(f), drive_text(f), shown(f["leakage_pw"], 3), f["worst_arc"]) for cell, f in rows]
         widths = [max(len(row[k]) for row in [header] + body) for k in range(len(header))]
         for row in [header] + body:
             lines.append("  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip())
@@ -171,7 +177,8 @@ def main(argv=None):
     parser.add_argument("--netlist", action="append", metavar="CELL=PATH", help="another netlist for one cell")
     parser.add_argument("--lef", default=area.OURS, help="our LEF, {cell} standing for the cell's name")
     parser.add_argument("--kit-lef", help="the kit's LEF; default: the one under $PDK_ROOT")
-    parser.add_argument("--config", default=characterise.CONFIG, help="configuration holding [models] waveform")
+    parser.add_argument("--config", default=characterise.CONFIG,
+                        help="configuration holding [models] waveform and the [spice] options")
     parser.add_argument("--steps", type=int, default=bench.STEPS_PER_EDGE, help="steps on the driver's input edge")
     parser.add_argument("--lib", default=drive.OURS, help="our Liberty, {corner} standing for the corner's name")
     parser.add_argument("--kit-lib", help="the kit's Liberty, {corner} standing for the corner's name")

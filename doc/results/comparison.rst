@@ -13,6 +13,10 @@ every input and loaded by four of the kit's inv_1 inputs on every output.
   an output, over every arc, side state and edge.
 - Energy is the supply energy of the cell and its drivers, averaged over
   every single-input transition, less the CV^2 delivered into the loads.
+- Leakage is the supply power of the cell alone, with no drivers and no
+  loads, in a DC operating point of each input state, averaged over every
+  state. It is VDD times the current into VPWR and VPB, with gmin at
+  1e-15 S.
 - Output resistance is the drive we give up. It is the slope of
   ``cell_fall`` or ``cell_rise`` against load in each side's Liberty at
   0.1 ns input slew, between 0.02 and 0.08 pF, the largest over the cell's
@@ -27,6 +31,10 @@ ha_1
 agcell7__ha_1 against sky130_fd_sc_hd__ha_1, from ``make compare`` in the
 CI run of commit cf18302, with no miss. ``make compare`` on commit 23322cc
 gave the same table. Capacitance is the larger of rise and fall.
+
+The leakage rows come from the command of ``make compare`` on 2 workers,
+on the working tree of commit 1d44ee3 with the leakage figure added, with
+no miss. That run gave the same figures as the CI run in every other row.
 
 .. list-table::
    :header-rows: 1
@@ -62,6 +70,11 @@ gave the same table. Capacitance is the larger of rise and fall.
      - 26.10
      - 20.64
      - 20.95
+   * - Leakage, pW
+     - 765.0
+     - 8.72
+     - 4877.1
+     - 15.07
    * - Fall resistance, kohm
      - 5.07
      - 3.60
@@ -102,6 +115,11 @@ gave the same table. Capacitance is the larger of rise and fall.
      - 1.126
      - 1.118
      - 1.106
+   * - Leakage
+     - 87.7
+     - 323.7
+     - 0.667
+     - 6.40
    * - Fall resistance
      - 1.407
      - 1.192
@@ -126,6 +144,14 @@ gave the same table. Capacitance is the larger of rise and fall.
   drive the same four gates. B's li1 run lies between the two nand runs
   (doc/cells/ha_1.rst), and the extracted netlist holds 0.38 fF from B to
   nand against 0.06 fF from A.
+- Our ha_1 leaks 88 times as much as the kit's at tt_025C_1v80, 324 times
+  at ss_100C_1v60 and 6.4 times at ff_n40C_1v95. Our pull-ups are
+  pfet_01v8 and the kit's pfet_01v8_hvt. At tt_025C_1v80, inv_1's off
+  pfet_01v8 of 0.86 um alone draws 220 pA in the hand deck of the
+  comparison's tests, which is 400 pW, while the kit's whole ha_1 draws
+  11.1 pW in its leakiest state.
+- At ss_n40C_1v60 both cells leak under 2 pW, and ours draws two thirds of
+  the kit's.
 
 fa_28t_1
 --------
