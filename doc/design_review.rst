@@ -3,8 +3,8 @@ Design review
 
 The design review of the plan, made before any design work, raised
 findings R1 to R15. A second round on the restored SERF cell raised S1 to
-S10. This note keeps each of them with its fix and with the test or run that
-covers it.
+S10, and a third on the wiring of the adders raised T1 to T6. This note
+keeps each of them with its fix and with the test or run that covers it.
 
 Most of the library is not built yet. Where a row's cover belongs to a later
 part, we name the step of the Order of work in the agcell7 architecture that
@@ -283,3 +283,75 @@ that builds the part, and each case stands in signoff/pending until then.
        and its worst table lay at 0.69 of signoff's tolerance
        (doc/characterisation.rst). The level benches and whole_path's
        adder cases come with issues 11 and 12.
+
+Third round
+-----------
+
+The third round took up the wiring of the adders after the first
+fa_28t_1 layout search failed. Its fixes changed the template's Cell wiring
+row. The access check's cases below are our own files in tests/cases/, and
+tests/test_access.py holds each at its limit and 0.01 past it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 32 23
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - high
+     - fa_28t_1 at 16 to 18 sites with li1, poly and two inner met1
+       tracks routes in no gate order. The gate contacts sit in one row in
+       the n-to-p gap, and li1 on track 4 in a gate column is 0.08 from
+       them. ha_1 came out at 11 sites for the same reason.
+     - The adders and the compressor (ha, fa and cmpr42 cells) may use met1
+       on any track, 0.07 from the side edges. Pins stay on li1.
+     - ``python3 -m agcell7.access`` classes each cell by its family, and
+       tests/test_access.py passes an adder with every track blocked away
+       from its pins and holds cell met1 at 0.07 from both sides in either
+       class. fa_28t_1's layout (issue 18) and ha_1's redraw (issue 19) are
+       listed in signoff/pending.
+   * - T2
+     - high
+     - A strap is OBS in the LEF, so an input whose only crossing lies under
+       its own strap has no access at all.
+     - The rule counts a pin's own met1 as OBS, and an input's crossing
+       lies away from its strap.
+     - test_pin_under_its_own_strap_fails on
+       tests/cases/access_own_strap.lef, and the same cell passes once a
+       crossing away from the strap is added.
+   * - T3
+     - medium
+     - Free tracks were counted before pins land, and a landing stops a
+       through wire for 0.57 to 0.60.
+     - Through tracks are promised only over the cells that are not adders
+       or compressors. The routed blocks measure the rest.
+     - The routed block of issue 13, with TritonRoute and signoff's routed
+       DRC. Listed in signoff/pending.
+   * - T4
+     - medium
+     - Three free tracks of any choice do not line up. A cell keeping
+       {2, 3} beside one keeping {5, 6} leaves no track through both, and a
+       flipped row maps track j to 8 - j.
+     - Tracks 2, 4 and 6 stay free in every simple cell.
+     - test_track_4_blocked_fails, test_tracks_3_and_5_blocked_passes and
+       the cases that move met1 0.01 toward tracks 2, 4 and 6.
+   * - T5
+     - low
+     - The landing of 0.23 x 0.29 is 0.067 um2, under met1's minimum area
+       of 0.083 um2.
+     - The check uses a landing of 0.32 x 0.26 (0.0832 um2) in either
+       direction.
+     - test_landing_meets_met1_minimum_area, and the upright and flat
+       landing cases at met1 spacing from a strap and 0.01 closer.
+   * - T6
+     - high
+     - Contacted gates side by side need 0.48 between centres, and 0.34
+       from each pad to an li1 column through the gap. fa_28t_1's best gate
+       order needs 7.75 by width alone.
+     - fa_28t_1 aims at 17 sites and stays at 18 or under (19.71 um2).
+     - The goal agcell7__fa_28t_1.area_um2. The layout is not drawn yet,
+       and signoff/pending gives what its search found.
