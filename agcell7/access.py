@@ -22,6 +22,7 @@ USES = ("SIGNAL", "POWER", "GROUND")
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
 SYMMETRIES = ("X", "Y", "R90")
 NUMBER = re.compile(r"^-?\d+(\.\d+)?$")
+ANTENNA = {"ANTENNAGATEAREA": "gate_area", "ANTENNADIFFAREA": "diff_area"}
 
 # The landing is sized for m1.6 (0.32 x 0.26 is 0.0832 um2), which also gives
 # the mcon more than the m1.4 and m1.5 enclosures.
@@ -52,6 +53,8 @@ class Pin:
     line: int
     direction: str = None
     use: str = None
+    gate_area: Decimal = None  # um2
+    diff_area: Decimal = None  # um2
     shapes: list = field(default_factory=list)
 
     def rects(self, layer):
@@ -303,6 +306,14 @@ class Reader:
             if pin.use is not None:
                 self.fail("second USE")
             pin.use = use
+        elif keyword in ANTENNA:
+            value = self.fields(words, 3)[0]
+            if not NUMBER.match(value) or Decimal(value) <= 0:
+                self.fail(f"{keyword} takes a positive area in um2")
+            attribute = ANTENNA[keyword]
+            if getattr(pin, attribute) is not None:
+                self.fail(f"second {keyword}")
+            setattr(pin, attribute, Decimal(value))
         elif words == ["PORT"]:
             self.layer = None
             self.open("PORT")

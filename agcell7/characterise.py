@@ -1,5 +1,6 @@
 import argparse
 import json
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -10,6 +11,7 @@ from agcell7 import functions, library, netlist, spice
 from agcell7.spice import SimulationError
 
 CONFIG = "signoff/agcell7.toml"
+NGSPICE_GMIN = 1e-12  # ngspice's default, where [spice] options give none
 EXTRACTED = "build/extracted/{cell}.spice"
 SCHEMATIC = "netlist/{cell}.spice"
 OUT = "build/characterisation"
@@ -715,10 +717,24 @@ def quiet_energies(job, run, values, leakage):
     return found
 
 
+def leakage_floor_nw(corner, config=CONFIG):
+    """gmin across the supply, the least leakage the simulation can tell from none."""
+    found = re.search(r"\bgmin\s*=\s*(\S+)", spice.options(config))
+    gmin = float(found.group(1)) if found else NGSPICE_GMIN
+    return gmin * corner.vdd ** 2 * 1e9
+
+
 def leakage_values(job, values):
     found = {}
+    floor = leakage_floor_nw(job.corner)
     for index, state in enumerate(job.leakage):
         power = values[f"leak{index}"] * job.corner.vdd * 1e9
+
+        # A cell with no inputs may have no path between its supplies at all, as
+        # a tie cell has; its leakage is then taken at the floor, as the kit
+        # takes conb_1's.
+        if not job.cell.inputs and abs(power) < floor:
+            power = floor
         if power <= 0:
             raise CharacterisationError(f"{job.label()}: leakage {functions.when(state)} reads {power:.4g} nW")
         found[functions.when(state)] = power

@@ -1,7 +1,7 @@
 import itertools
 import re
 
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^()'*+])|(\S))")
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^()'*+01])|(\S))")
 
 
 class FunctionError(ValueError):
@@ -19,7 +19,7 @@ def tokens(text):
 
 
 class Parser:
-    """Liberty function syntax: ! and a trailing ' invert, & or * and, | or + or, ^ exclusive or."""
+    """Liberty function syntax: ! and a trailing ' invert, & or * and, | or + or, ^ exclusive or, 0 and 1 constants."""
 
     def __init__(self, text):
         self.text = text
@@ -73,6 +73,8 @@ class Parser:
             tree = self.either()
             if self.take() != ")":
                 raise FunctionError(f"{self.text!r}: unbalanced parentheses")
+        elif item in ("0", "1"):
+            tree = ("constant", int(item))
         elif item[0].isalpha() or item[0] == "_":
             tree = ("pin", item)
         else:
@@ -90,11 +92,15 @@ def parse(text):
 def pins(tree):
     if tree[0] == "pin":
         return {tree[1]}
+    if tree[0] == "constant":
+        return set()
     return set().union(*(pins(branch) for branch in tree[1:]))
 
 
 def evaluate(tree, values):
     kind = tree[0]
+    if kind == "constant":
+        return bool(tree[1])
     if kind == "pin":
         if tree[1] not in values:
             raise FunctionError(f"no value for pin {tree[1]}")

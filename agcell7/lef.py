@@ -1,5 +1,8 @@
+from dataclasses import dataclass
+from decimal import Decimal
 from pathlib import Path
 
+from agcell7 import rules
 from agcell7 import template as t
 from agcell7.layout import POWER_PORTS
 from agcell7.magic import LayoutError, Mask
@@ -96,6 +99,7 @@ def pin_lines(cell, port):
         raise LayoutError(f"{cell.name}: pin {port} has no {layer} shape")
     return [
         f"  PIN {port}",
+        *antenna_lines(cell, port),
         f"    DIRECTION {direction} ;",
         f"    USE {use} ;",
         "    PORT",
@@ -103,6 +107,159 @@ def pin_lines(cell, port):
         "    END",
         f"  END {port}",
     ]
+
+
+# ANTENNA AREAS
+DIFFUSION_CONTACTS = {"ndiff": "ndiffc", "pdiff": "pdiffc"}
+
+
+def um2(area):
+    """An area in nm2 written in um2, exact."""
+    return format((Decimal(area) / 10**6).normalize(), "f")
+
+
+def antenna_lines(cell, port):
+    if port in POWER_PORTS:
+        return []
+    if port in cell.inputs:
+        area = gate_areas(cell).get(port, 0)
+        if not area:
+            raise LayoutError(f"{cell.name}: input {port} drives no gate")
+        return [f"    ANTENNAGATEAREA {um2(area)} ;"]
+    area = sum(piece.area for piece in diffusion_pieces(cell) if piece.net == port)
+    if not area:
+        raise LayoutError(f"{cell.name}: output {port} reaches no diffusion")
+    return [f"    ANTENNADIFFAREA {um2(area)} ;"]
+
+
+class Grid:
+    """The plane cut into cells by every edge of some boxes; a region is a set of (column, row)."""
+
+    def __init__(self, boxes):
+        self.xs = sorted({v for box in boxes for v in (box[0], box[2])})
+        self.ys = sorted({v for box in boxes for v in (box[1], box[3])})
+        self.column = {x: i for i, x in enumerate(self.xs)}
+        self.row = {y: j for j, y in enumerate(self.ys)}
+
+    def cells(self, box):
+        x0, y0, x1, y1 = box
+        return {(i, j) for i in range(self.column[x0], self.column[x1])
+                for j in range(self.row[y0], self.row[y1])}
+
+    def region(self, boxes):
+        return set().union(*map(self.cells, boxes))
+
+    def area(self, cells):
+        return sum((self.xs[i + 1] - self.xs[i]) * (self.ys[j + 1] - self.ys[j]) for i, j in cells)
+
+    def box(self, cells):
+        columns = [i for i, _ in cells]
+        rows = [j for _, j in cells]
+        return (self.xs[min(columns)], self.ys[min(rows)], self.xs[max(columns) + 1], self.ys[max(rows) + 1])
+
+
+def microns(box):
+    return "(" + ", ".join(um(v) for v in box) + ")"
+
+
+def gate_areas(cell):
+    """Gate area by net in nm2 from the device list, which must equal the poly drawn over diffusion."""
+    listed = {}
+    for _, _, width, net in cell.devices:
+        listed[net] = listed.get(net, 0) + width * rules.GATE_LENGTH
+
+    poly = [shape for shape in cell.shapes if shape.layer == "poly"]
+    diffusion = [box for layer in DIFFUSION_CONTACTS for box in cell.boxes(layer)]
+    grid = Grid(diffusion + [shape.box for shape in poly])
+    channel = grid.region(diffusion)
+    owners = {}
+    for shape in poly:
+        for place in grid.cells(shape.box) & channel:
+            owners.setdefault(place, set()).add(shape.net)
+    drawn = {}
+    for place, nets in sorted(owners.items()):
+        if len(nets) > 1:
+            names = " and ".join(sorted(str(net) for net in nets))
+            raise LayoutError(f"{cell.name}: poly of {names} overlap on diffusion at {microns(grid.box([place]))}")
+        net = nets.pop()
+        drawn[net] = drawn.get(net, 0) + grid.area([place])
+
+    differing = [f"{net} {um2(drawn.get(net, 0))} drawn, {um2(listed.get(net, 0))} in its devices"
+                 for net in sorted(drawn.keys() | listed.keys(), key=str) if drawn.get(net) != listed.get(net)]
+    if differing:
+        raise LayoutError(f"{cell.name}: gate area in um2 of " + "; ".join(differing))
+    return listed
+
+
+@dataclass
+class Piece:
+    layer: str
+    box: tuple  # bounding box, nm
+    area: int  # nm2
+    net: str = None  # None where no contact lands
+
+
+def diffusion_pieces(cell):
+    """Each diffusion cut by the poly over it, touching parts joined, with the net of its contacts."""
+    pieces = []
+    poly = cell.boxes("poly")
+    for layer, contact_layer in DIFFUSION_CONTACTS.items():
+        diffusion = cell.boxes(layer)
+        contacts = [shape for shape in cell.shapes if shape.layer == contact_layer]
+        grid = Grid(diffusion + poly + [shape.box for shape in contacts])
+        drawn = grid.region(diffusion)
+        corner = corner_touch(drawn)
+        if corner:
+            raise LayoutError(f"{cell.name}: {layer} touches itself only at the corner "
+                              f"({um(grid.xs[corner[0]])}, {um(grid.ys[corner[1]])})")
+        groups = joined(drawn - grid.region(poly))
+        owner = {place: index for index, group in enumerate(groups) for place in group}
+
+        # CONTACTS TO PIECES
+        nets = [None] * len(groups)
+        for contact in contacts:
+            found = {owner.get(place) for place in grid.cells(contact.box)}
+            if None in found:
+                raise LayoutError(f"{cell.name}: {contact_layer} {microns(contact.box)} of {contact.net} "
+                                  f"does not lie within {layer} clear of poly")
+            (index,) = found
+            if contact.net is None:
+                raise LayoutError(f"{cell.name}: {contact_layer} {microns(contact.box)} has no net")
+            if nets[index] not in (None, contact.net):
+                raise LayoutError(f"{cell.name}: {layer} piece {microns(grid.box(groups[index]))} holds "
+                                  f"contacts of {nets[index]} and {contact.net}")
+            nets[index] = contact.net
+
+        pieces += [Piece(layer, grid.box(group), grid.area(group), net) for group, net in zip(groups, nets)]
+    return pieces
+
+
+def corner_touch(region):
+    """A grid point where the region meets itself diagonally and nowhere else, or None."""
+    for i, j in sorted(region):
+        for step in (1, -1):
+            if (i + 1, j + step) in region and (i + 1, j) not in region and (i, j + step) not in region:
+                return i + 1, j + max(step, 0)
+    return None
+
+
+def joined(region):
+    """The region split into groups of cells that share an edge, in order of their first cell."""
+    groups, seen = [], set()
+    for start in sorted(region):
+        if start in seen:
+            continue
+        group, frontier = {start}, [start]
+        seen.add(start)
+        while frontier:
+            i, j = frontier.pop()
+            for neighbour in ((i + 1, j), (i - 1, j), (i, j + 1), (i, j - 1)):
+                if neighbour in region and neighbour not in seen:
+                    seen.add(neighbour)
+                    group.add(neighbour)
+                    frontier.append(neighbour)
+        groups.append(group)
+    return groups
 
 
 def site_lef():

@@ -6,7 +6,7 @@ from bisect import bisect_right
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from agcell7 import access, characterise, library, spice
+from agcell7 import access, characterise, functions, library, spice
 
 OUT = "build/lib"
 LEF = "lef/{cell}.lef"
@@ -169,7 +169,8 @@ def cell_group(writer, result, area):
     writer.attribute("cell_leakage_power", fmt(sum(leakage.values()) / len(leakage)))
     for state, value in leakage.items():
         writer.open("leakage_power")
-        writer.attribute("when", state, True)
+        if state:
+            writer.attribute("when", state, True)
         writer.attribute("value", fmt(value))
         writer.close()
     supply_pins(writer)
@@ -198,7 +199,8 @@ def cell_group(writer, result, area):
     for pin, function in result["outputs"].items():
         writer.open("pin", f'"{pin}"')
         writer.attribute("direction", "output")
-        writer.attribute("function", f"({function})", True)
+        constant = not functions.pins(functions.parse(function))
+        writer.attribute("function", function if constant else f"({function})", True)
         writer.attribute("max_capacitance", fmt(result["loads_pf"][-1]))
         writer.attribute("related_power_pin", "VPWR", True)
         writer.attribute("related_ground_pin", "VGND", True)

@@ -173,6 +173,8 @@ def read_lib(lib_path):
 
 def expression(tree, top=True):
     kind = tree[0]
+    if kind == "constant":
+        return f"1'b{tree[1]}"
     if kind == "pin":
         return tree[1]
     if kind == "not":
@@ -203,6 +205,7 @@ def module_text(model):
     if model.trees:
         lines += [""]
         lines += [f"    assign {pin} = {expression(model.trees[pin])};" for pin in model.outputs]
+    if model.paths:
         lines += ["", f"    // {model.entry}"]
         if model.both_senses:
             lines += ["    // Where an input has an arc of each sense, the path takes the slower of the two."]

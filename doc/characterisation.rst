@@ -154,6 +154,10 @@ Capacitance, energy and leakage
   states. ngspice's default gmin of 1e-12 S carried more current than the
   off devices at the cold corners, so every simulation, signoff's included,
   runs with gmin = 1e-15 through ``[spice] options``.
+- A cell without inputs, such as tie_1, may have no path between its
+  supplies. Where its supply current lies under gmin times VDD, which is
+  noise, its leakage is taken at that floor, gmin times VDD squared. A
+  reading past the floor on either side is kept or refused as for any cell.
 
 The charge up to the 50% crossing is what a driver has delivered when its
 own delay is measured. The charge over the whole swing is larger, because
@@ -407,6 +411,14 @@ Run counts and stage times
      - 294
      - 4
      - 58.7
+   * - tie_1
+     - none
+     - 1
+     - 5.8
+
+tie_1's time is from ``python3 -m agcell7.characterise --workers 2
+agcell7__tie_1`` on the working tree of commit 933c066, and is nearly all
+the loading of the models.
 
 Each job is one cell at one corner in one ngspice process, which loads the
 models once and sweeps the grid. The 16 jobs, 2016 transients in all, ran

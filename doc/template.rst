@@ -250,6 +250,14 @@ its labelled pin boxes. The LEF gives the signal pins on li1, VGND and VPWR
 on the met1 rails, VPB on the n-well and VNB on the pwell, and everything
 else under OBS.
 
+Each input pin carries an ANTENNAGATEAREA, the summed W x L of the gates
+on its net, and each output pin an ANTENNADIFFAREA, the source and drain
+diffusion on its net, so that the router's antenna check and repair have
+figures to work on. The LEF writer reads both from the layout description.
+It cuts the drawn diffusion at every gate, joins the pieces that touch and
+gives each piece the net of its contacts. It refuses a piece that holds two
+nets, and a piece without a contact belongs to no pin.
+
 Cells wire in li1 and poly. The adders and the compressor (ha, fa and
 cmpr42 cells) may also use met1 on any track, because an adder's inputs gate
 three or four columns each and its inner nodes join terminals far apart.

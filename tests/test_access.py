@@ -1,4 +1,5 @@
 import re
+from decimal import Decimal
 from pathlib import Path
 
 import pytest
@@ -386,6 +387,59 @@ def test_missing_lef(tmp_path):
 def test_garbled_lef(tmp_path, old, new, reason):
     path = edited(tmp_path, UPRIGHT, (old, new))
     with pytest.raises(AccessError, match=at(path, new) + reason + ": "):
+        access.check([path])
+
+
+# ANTENNA AREAS
+
+def before_direction(tmp_path, *statements):
+    """The upright case with statements written into PIN A before its DIRECTION."""
+    lines = "".join(f"    {statement}\n" for statement in statements)
+    return edited(tmp_path, UPRIGHT, ("    DIRECTION INPUT ;\n", lines + "    DIRECTION INPUT ;\n"))
+
+
+def test_antenna_areas_are_read(tmp_path):
+    path = before_direction(tmp_path, "ANTENNAGATEAREA 0.1935 ;", "ANTENNADIFFAREA 0.0000225 ;")
+    pin = access.read_lef(path)[0].pins["A"]
+    assert (pin.gate_area, pin.diff_area) == (Decimal("0.1935"), Decimal("0.0000225"))
+    assert access.check([path]).startswith(ONE_ADDER + "1 signal pin ")
+
+
+def test_pin_without_antenna_areas_reads_none():
+    pin = access.read_lef(UPRIGHT)[0].pins["A"]
+    assert (pin.gate_area, pin.diff_area) == (None, None)
+
+
+@pytest.mark.parametrize("statement, reason", [
+    ("ANTENNAGATEAREA ;", "ANTENNAGATEAREA takes 1 field and ;"),
+    ("ANTENNADIFFAREA ;", "ANTENNADIFFAREA takes 1 field and ;"),
+    ("ANTENNAGATEAREA 0.1935", "ANTENNAGATEAREA takes 1 field and ;"),
+    ("ANTENNADIFFAREA 0.3612", "ANTENNADIFFAREA takes 1 field and ;"),
+    ("ANTENNAGATEAREA 0.1935 LAYER met1 ;", "ANTENNAGATEAREA takes 1 field and ;"),
+    ("ANTENNAGATEAREA 0,1935 ;", "ANTENNAGATEAREA takes a positive area in um2"),
+    ("ANTENNADIFFAREA one ;", "ANTENNADIFFAREA takes a positive area in um2"),
+    ("ANTENNAGATEAREA 1e-3 ;", "ANTENNAGATEAREA takes a positive area in um2"),
+    ("ANTENNAGATEAREA -0.1935 ;", "ANTENNAGATEAREA takes a positive area in um2"),
+    ("ANTENNADIFFAREA 0 ;", "ANTENNADIFFAREA takes a positive area in um2"),
+], ids=["gate no value", "diff no value", "gate no semicolon", "diff no semicolon", "layer option",
+        "comma", "word", "exponent", "negative", "zero"])
+def test_garbled_antenna_area(tmp_path, statement, reason):
+    path = before_direction(tmp_path, statement)
+    with pytest.raises(AccessError, match=at(path, statement) + re.escape(reason + ": " + statement) + "$"):
+        access.check([path])
+
+
+@pytest.mark.parametrize("keyword", ["ANTENNAGATEAREA", "ANTENNADIFFAREA"])
+def test_repeated_antenna_area(tmp_path, keyword):
+    path = before_direction(tmp_path, f"{keyword} 0.1935 ;", f"{keyword} 0.2 ;")
+    with pytest.raises(AccessError, match=at(path, f"{keyword} 0.2 ;") + f"second {keyword}: "):
+        access.check([path])
+
+
+def test_antenna_area_outside_a_pin_is_refused(tmp_path):
+    path = edited(tmp_path, UPRIGHT, ("      LAYER li1 ;\n", "      ANTENNAGATEAREA 0.1935 ;\n      LAYER li1 ;\n"))
+    with pytest.raises(AccessError, match=at(path, "ANTENNAGATEAREA") +
+                       "not understood in PORT of PIN A of MACRO agcell7__fa_landing_upright: "):
         access.check([path])
 
 

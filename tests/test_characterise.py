@@ -295,6 +295,63 @@ def test_leakage_against_its_two_devices(tmp_path):
     assert written["A"] > 10 * written["!A"]  # the wide pfet off leaks more than the nfet
 
 
+def no_input_job(inputs=()):
+    cell = characterise.Cell("agcell7__tie_1", [], list(inputs), ["HI", "LO"], {}, 1, Path("unused"))
+    return Job(cell, typical(), None, Path("unused"), leakage=[{}])
+
+
+def test_leakage_floor_is_gmin_across_the_supply():
+    # 1e-15 S from the project's [spice] options, times 1.8 V squared
+    assert characterise.leakage_floor_nw(typical()) == pytest.approx(3.24e-6, rel=1e-9)
+
+
+def test_leakage_floor_without_gmin_matches_the_kits_tie(tmp_path):
+    # ngspice's default gmin of 1e-12 S gives the kit's conb_1 its 0.0032400370 nW at tt
+    config = tmp_path / "plain.toml"
+    config.write_text('include = "limits.toml"\n[spice]\noptions = "reltol=1e-4"\n')
+    assert characterise.leakage_floor_nw(typical(), config) == pytest.approx(0.0032400370, rel=1e-4)
+
+
+def test_leakage_floor_of_an_unreadable_configuration_fails(tmp_path):
+    with pytest.raises(SimulationError, match="not readable"):
+        characterise.leakage_floor_nw(typical(), tmp_path / "missing.toml")
+
+
+@pytest.mark.parametrize("current", [-2.9924e-17, 1.56e-17, 0.0])
+def test_tie_leakage_under_the_floor_is_taken_at_the_floor(current):
+    assert characterise.leakage_values(no_input_job(), {"leak0": current}) == {"": pytest.approx(3.24e-6)}
+
+
+def test_tie_leakage_over_the_floor_is_kept():
+    # 1 nA from a 1.8 V supply
+    assert characterise.leakage_values(no_input_job(), {"leak0": 1e-9}) == {"": pytest.approx(1.8)}
+
+
+def test_tie_leakage_negative_past_the_floor_is_refused():
+    with pytest.raises(CharacterisationError, match="reads -1.8 nW"):
+        characterise.leakage_values(no_input_job(), {"leak0": -1e-9})
+
+
+def test_leakage_of_a_cell_with_inputs_has_no_floor():
+    job = no_input_job(inputs=["A"])
+    job.leakage = [{"A": 0}]
+    with pytest.raises(CharacterisationError, match="leakage !A reads"):
+        characterise.leakage_values(job, {"leak0": -2.9924e-17})
+
+
+def test_constant_functions():
+    assert functions.parse("1") == ("constant", 1)
+    assert functions.evaluate(functions.parse("0"), {}) is False
+    assert functions.pins(functions.parse("A&1")) == {"A"}
+    assert functions.evaluate(functions.parse("A|0"), {"A": 1}) is True
+
+
+@pytest.mark.parametrize("text", ["2", "10", "1A"])
+def test_garbled_constant_is_refused(text):
+    with pytest.raises(functions.FunctionError):
+        functions.parse(text)
+
+
 def test_waveform_is_the_measured_inv_1_edge(tmp_path):
     measured = characterise.measure_waveform(tmp_path, str(extracted()))
     committed = characterise.read_waveform(ROOT / "signoff" / "agcell7.toml")

@@ -295,6 +295,46 @@ def pin_shape_problems(cell, lef_text, gds_path):
     return problems
 
 
+# Hand calculations in um2. A gate is W x 0.15. An output's diffusion runs from
+# the poly edge of the gate beside it to the end of the diffusion, 0.43 tall in
+# the n band and 0.86 tall in the p band.
+HAND = {
+    "agcell7__inv_1": {
+        "A": ("ANTENNAGATEAREA", (0.43 + 0.86) * 0.15),
+        "Y": ("ANTENNADIFFAREA", (1.045 - 0.765) * (0.43 + 0.86)),  # gate at 0.69
+    },
+    "agcell7__ha_1": {
+        "A": ("ANTENNAGATEAREA", (2 * 0.43 + 2 * 0.64) * 0.15),  # XMNN1, XMNX2, XMPN1, XMPX3
+        "B": ("ANTENNAGATEAREA", (2 * 0.43 + 2 * 0.64) * 0.15),  # XMNN2, XMNX3, XMPN2, XMPX2
+        "COUT": ("ANTENNADIFFAREA", (4.685 - 4.425) * (0.43 + 0.86)),  # nand gate at 4.35
+        "SUM": ("ANTENNADIFFAREA", (0.395 - 0.135) * (0.43 + 0.86)),  # xnor gate at 0.47
+    },
+}
+AREA_ATTRIBUTE = {"ANTENNAGATEAREA": "gate_area", "ANTENNADIFFAREA": "diff_area"}
+
+
+def antenna_problems(cell, lef_text):
+    """Each signal pin's antenna area in the LEF against the hand calculation, to 0.001 um2."""
+    macro, problems = read_lef(lef_text, cell)
+    if macro is None:
+        return problems
+
+    for pin in macro.signal_pins():
+        if pin.name not in HAND[cell]:
+            problems.append(f"{cell} pin {pin.name}: no hand calculation")
+    for name, (keyword, expected) in HAND[cell].items():
+        pin = macro.pins.get(name)
+        if pin is None:
+            problems.append(f"{cell} pin {name}: LEF has no PIN")
+            continue
+        area = getattr(pin, AREA_ATTRIBUTE[keyword])
+        if area is None:
+            problems.append(f"{cell} pin {name}: LEF has no {keyword}, hand calculation {expected:g} um2")
+        elif abs(float(area) - expected) > 0.0005:
+            problems.append(f"{cell} pin {name}: LEF {keyword} {area} um2, hand calculation {expected:g} um2")
+    return problems
+
+
 # BUILT VIEWS
 
 @dataclass
@@ -352,15 +392,111 @@ def test_pin_rectangles_equal_layout_pins(cell, built):
 
 
 def test_met1_on_a_signal_net_is_an_obstruction():
-    cell = Cell("agcell7__inv_1", sites=3, inputs=("A",), outputs=("Y",))
-    cell.pin((145, 765, 315, 1025), "A")
-    cell.pin((605, 765, 775, 1025), "Y")
+    cell = library.load(REPOSITORY, "agcell7__inv_1")
+    assert not cell.boxes("met1", "A")
     cell.add("met1", (100, 1120, 900, 1260), "A")
     text = lef.cell_lef(cell, "tests/test_lef.py")
     obstruction = text.split("  OBS", 1)[1]
     assert "LAYER met1 ;" in obstruction and "RECT 0.1 1.12 0.9 1.26 ;" in obstruction
     pin = text.split("  PIN A", 1)[1].split("  END A", 1)[0]
     assert "met1" not in pin
+
+
+# ANTENNA AREAS
+
+@pytest.mark.parametrize("cell", HAND)
+def test_antenna_areas_match_hand_calculation(cell):
+    problems = antenna_problems(cell, written(cell))
+    assert not problems, "\n".join(problems)
+
+
+def test_antenna_areas_are_written_exactly():
+    text = written("agcell7__inv_1")
+    pin = text.split("  PIN A\n", 1)[1].split("  END A\n", 1)[0]
+    assert pin.startswith("    ANTENNAGATEAREA 0.1935 ;\n    DIRECTION INPUT ;\n")
+    assert "    ANTENNADIFFAREA 0.3612 ;\n    DIRECTION OUTPUT ;\n" in text
+    assert "ANTENNA" not in text.split("  PIN VGND\n", 1)[1]
+
+
+def case_cell(sites=3):
+    """An inverter's frame and pins, with no devices yet."""
+    cell = Cell("agcell7__inv_case", sites=sites, inputs=("A",), outputs=("Y",))
+    cell.pin((145, 765, 315, 1025), "A")
+    cell.pin((605, 765, 775, 1025), "Y")
+    return cell
+
+
+def test_piece_without_a_contact_is_left_out():
+    # Two A gates in series leave a piece between them that no contact reaches.
+    cell = case_cell(sites=4)
+    cell.nfets(335, 1505, 430, [(690, "A"), (1150, "A")])
+    for x in (690, 1150):
+        cell.gate_through(x, "A", p=False)
+    cell.add("ndiffc", (375, 295, 545, 465), "VGND")
+    cell.add("ndiffc", (1295, 295, 1465, 465), "Y")
+    pieces = lef.diffusion_pieces(cell)
+    assert [(piece.net, piece.area) for piece in pieces] == [
+        ("VGND", (615 - 335) * 430), (None, (1075 - 765) * 430), ("Y", (1505 - 1225) * 430)]
+    text = lef.cell_lef(cell, "tests/test_lef.py")
+    assert "    ANTENNAGATEAREA 0.129 ;\n" in text  # 2 x 0.43 x 0.15
+    assert "    ANTENNADIFFAREA 0.1204 ;\n" in text  # (1.505 - 1.225) x 0.43
+
+
+def test_stepped_diffusion_is_joined():
+    # Y's contact sits in the wide part; the narrow part beyond the step has none of its own.
+    cell = case_cell(sites=4)
+    cell.pfets(335, 1200, 860, [(690, "A")])
+    cell.pfets(1200, 1505, 430, [])
+    cell.gate_through(690, "A", n=False)
+    cell.add("pdiffc", (375, 1935, 545, 2105), "VPWR")
+    cell.add("pdiffc", (835, 1935, 1005, 2105), "Y")
+    text = lef.cell_lef(cell, "tests/test_lef.py")
+    assert "    ANTENNADIFFAREA 0.50525 ;\n" in text  # (1.2 - 0.765) x 0.86 + (1.505 - 1.2) x 0.43
+
+
+def two_nets_in_a_piece(cell):
+    cell.nfets(335, 1045, 430, [(690, "A")])
+    cell.gate_through(690, "A", p=False)
+    cell.add("ndiffc", (845, 255, 1015, 425), "Y")
+    cell.add("ndiffc", (845, 475, 1015, 645), "VGND")
+
+
+def contact_on_the_gate(cell):
+    cell.nfets(335, 1045, 430, [(690, "A")])
+    cell.gate_through(690, "A", p=False)
+    cell.add("ndiffc", (605, 255, 775, 425), "Y")
+
+
+def gate_not_drawn(cell):
+    cell.nfets(335, 1045, 430, [(690, "A")])
+    cell.pfets(335, 1045, 860, [(690, "A")])
+    cell.gate_through(690, "A", p=False)
+
+
+def corner_touch(cell):
+    cell.nfets(335, 1045, 430, [(690, "A")])
+    cell.gate_through(690, "A", p=False)
+    cell.add("ndiff", (1045, 665, 1200, 760))
+
+
+UNRESOLVED = {
+    "two nets in a piece": (two_nets_in_a_piece,
+                            "ndiff piece (0.765, 0.235, 1.045, 0.665) holds contacts of Y and VGND"),
+    "contact on the gate": (contact_on_the_gate,
+                            "ndiffc (0.605, 0.255, 0.775, 0.425) of Y does not lie within ndiff clear of poly"),
+    "gate not drawn": (gate_not_drawn, "gate area in um2 of A 0.0645 drawn, 0.1935 in its devices"),
+    "corner touch": (corner_touch, "ndiff touches itself only at the corner (1.045, 0.665)"),
+}
+
+
+@pytest.mark.parametrize("case", UNRESOLVED)
+def test_unresolved_antenna_area_is_refused(tmp_path, case):
+    draw, message = UNRESOLVED[case]
+    cell = case_cell()
+    draw(cell)
+    with pytest.raises(LayoutError, match="^" + re.escape(f"agcell7__inv_case: {message}") + "$"):
+        lef.write_cell(cell, "tests/test_lef.py", tmp_path)
+    assert not (tmp_path / "agcell7__inv_case.lef").exists()
 
 
 # PLANTED BUGS
@@ -430,6 +566,14 @@ def test_dropped_obstructions_are_found(tmp_path, built):
         assert any(problem.startswith(bare_li1) for problem in problems), problems
 
 
+def test_dropped_gate_area_is_found(tmp_path):
+    lefs = patched_writer_lef(tmp_path, "lef_gate_area_dropped.patch")
+    assert antenna_problems("agcell7__inv_1", lefs["agcell7__inv_1"]) == [
+        "agcell7__inv_1 pin A: LEF has no ANTENNAGATEAREA, hand calculation 0.1935 um2"]
+    assert antenna_problems("agcell7__ha_1", lefs["agcell7__ha_1"]) == [
+        "agcell7__ha_1 pin A: LEF has no ANTENNAGATEAREA, hand calculation 0.321 um2"]
+
+
 # REFUSALS OF THE CHECKS
 
 def test_netlist_without_pininfo_is_refused():
@@ -474,8 +618,9 @@ def test_unread_lef_is_refused():
     cell = "agcell7__inv_1"
     text = written(cell)
     garbled = text.replace("    USE SIGNAL ;\n", "    USE SIGNAL\n", 1)
+    line = garbled.splitlines().index("    USE SIGNAL") + 1
     problems = direction_problems(cell, garbled, schematic(cell))
-    assert problems == [f"{cell} LEF:14: USE takes 1 field and ;: USE SIGNAL"]
+    assert problems == [f"{cell} LEF:{line}: USE takes 1 field and ;: USE SIGNAL"]
     truncated = text[:text.index("  OBS\n")]
     assert direction_problems(cell, truncated, schematic(cell)) == [
         f"{cell} LEF: ends in MACRO {cell} without its END"]

@@ -49,6 +49,30 @@ def test_area_and_leakage(tmp_path):
     assert {g.attributes["when"] for g in cell.all("leakage_power")} == {"!A&!B", "!A&B", "A&!B", "A&B"}
 
 
+def tie():
+    return {
+        "cell": "agcell7__tie_1", "corner": CORNER.name, "vdd": CORNER.vdd, "temp": CORNER.temp, "drive": 1,
+        "slews_ns": list(characterise.SLEWS_NS), "loads_pf": list(characterise.LOADS_PF),
+        "inputs": [], "outputs": {"HI": "1", "LO": "0"}, "capacitance_pf": {},
+        "leakage_nw": {"": 3.24e-6}, "timing": [], "input_power": {},
+    }
+
+
+def test_tie_cell_has_constant_outputs_and_no_arcs(tmp_path):
+    cell = written(tmp_path, tie()).one("cell", "agcell7__tie_1")
+    assert cell.one("pin", "HI").attributes["function"] == "1"
+    assert cell.one("pin", "LO").attributes["function"] == "0"
+    assert all(not pin.all("timing") for pin in cell.all("pin"))
+    assert float(cell.attributes["area"]) == pytest.approx(3.2844)
+
+
+def test_tie_cell_leakage_has_no_condition(tmp_path):
+    cell = written(tmp_path, tie()).one("cell", "agcell7__tie_1")
+    (group,) = cell.all("leakage_power")
+    assert "when" not in group.attributes
+    assert float(group.attributes["value"]) == pytest.approx(3.24e-6)
+
+
 def test_quiet_input_energy_has_its_state(tmp_path):
     cell = written(tmp_path, made_up()).one("cell", "agcell7__and2_1")
     (group,) = cell.one("pin", "A").all("internal_power")

@@ -141,7 +141,8 @@ def function_testbench(cells):
     checks = []
     for number, cell in enumerate(cells):
         inputs, outputs = ports(cell)
-        lines += [f"    reg {', '.join(f'{pin}_{number}' for pin in inputs)};"]
+        if inputs:
+            lines += [f"    reg {', '.join(f'{pin}_{number}' for pin in inputs)};"]
         lines += [f"    wire {', '.join(f'{pin}_{number}' for pin in outputs)};"]
         connections = [f".{pin}({pin}_{number})" for pin in inputs + outputs]
         lines += [f"    {cell} dut_{number} ({', '.join(connections)}",

@@ -123,6 +123,30 @@ endmodule
 `endcelldefine
 
 `celldefine
+module agcell7__tie_1 (
+    output HI,
+    output LO
+`ifdef USE_POWER_PINS
+  , inout  VPWR,
+    inout  VGND,
+    inout  VPB,
+    inout  VNB
+`endif
+);
+
+`ifndef USE_POWER_PINS
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+
+    assign HI = 1'b1;
+    assign LO = 1'b0;
+endmodule
+`endcelldefine
+
+`celldefine
 module agcell7__tap_1 (
 `ifdef USE_POWER_PINS
     inout  VPWR,
