@@ -11,7 +11,7 @@ Stage times
 -----------
 
 The figures below come from one run of ``.ci/run`` in a clean clone of
-commit 14c9587 on 2026-12-20, started with HOME unset, on an 8-core machine
+commit 3ff2961 on 2026-12-20, started with HOME unset, on an 8-core machine
 with ``WORKERS=2``. The plan budgets 60 minutes on 2 cores and plans for 45,
 of which 10 go to characterisation.
 
@@ -23,48 +23,47 @@ of which 10 go to characterisation.
      - Wall time
      - Runs
    * - install
-     - 6 s
+     - 5 s
      - apt-get and pip, all packages already present
    * - views
-     - 6 s
-     - 9 xschem runs, 9 layouts, 9 Magic GDS runs, 9 marker checks, 10 LEF
+     - 5 s
+     - 10 xschem runs, 10 layouts, 10 Magic GDS runs, 10 marker checks,
+       11 LEF
    * - ties
-     - 2 s
+     - 0 s
      - 1 Magic extraction and 1 ngspice run of the tap
    * - access
-     - 0 s
-     - 9 cell LEF files, 11 signal pins each with a free crossing, at
-       least 5 of 5 met1 tracks free in every cell
+     - 1 s
+     - 10 cell LEF files (9 simple cells, 1 adder), 13 signal pins each with
+       a free crossing, tracks 2, 4 and 6 free in every simple cell
    * - extract
-     - 3 s
-     - ``signoff extract`` of inv_1, and2_1, buf_2 and ha_1, and of the
-       kit's inv_1, inv_2, ha_1 and fa_1
+     - 2 s
+     - ``signoff extract`` of inv_1, and2_1, buf_2, ha_1 and tie_1, and of
+       the kit's inv_1, inv_2, ha_1 and fa_1
    * - characterise
-     - 312 s
-     - 16 ngspice processes, 2016 transients and 48 leakage operating
+     - 239 s
+     - 20 ngspice processes, 2016 transients and 52 leakage operating
        points, on 2 workers, no run grown past its first window
    * - models
      - 1 s
-     - 4 Liberty files, 10 Verilog models and the library file
+     - 4 Liberty files, 11 Verilog models and the library file
    * - compare
-     - 27 s
-     - ``signoff extract`` of the pair and its fixture, then 4 ngspice
-       runs, one a corner, of ha_1 and the kit's ha_1
+     - 29 s
+     - ``signoff extract`` of the pair and its fixture, then a transient
+       and a leakage run a corner of ha_1 and the kit's ha_1
    * - pytest
-     - 141 s
-     - 310 tests passed
+     - 148 s
+     - 412 tests passed
    * - signoff
-     - 102 s
+     - 65 s
      - ``signoff run signoff/agcell7.toml`` whole, ending SIGNOFF OPEN
    * - total
-     - 611 s
+     - 502 s
      -
 
-characterise took 312 s here against 196 s in the run of commit cf18302,
-with the same transients. inv_1's deck at tt_025C_1v80 is the same text in
-both, and it took 15.1 s here against 7.9 s in a ``make`` on the working
-tree before commit 38a89e7 on the same machine earlier that day, so we read
-the difference as the machine's load rather than the code's.
+The characterise stage ran 312 s in the run of commit 14c9587 and 196 s in
+that of commit cf18302, with the same transients, so we read its spread as
+the machine's load rather than the code's.
 
 In the clean clone the lock check reads "not applicable", because no
 ../shared/lock lies beside the clone. In the working copy beside the shared
@@ -73,12 +72,12 @@ folder it passes.
 signoff's own run time
 ----------------------
 
-Within its 102 s stage, signoff ran its checks side by side. The slowest,
+Within its 65 s stage, signoff ran its checks side by side. The slowest,
 from the seconds of each check in build/signoff/agcell7/report.json of the
-same run, were faults (67.6 s, eight planted faults), spec (33.2 s, four
-corners of four benches), arcs (20.1 s), logic (14.7 s) and abutment
-(13.4 s). The plan had left 22 minutes for signoff; with nine cells it
-needs little more than one.
+same run, were faults (44.6 s, ten planted faults), spec (17.6 s, four
+corners of five benches), arcs (14.3 s), logic (13.9 s) and abutment
+(10.2 s). The plan had left 22 minutes for signoff; with ten cells it needs
+little more than one.
 
 Abutment junctions
 ------------------

@@ -139,8 +139,38 @@ A tie has nothing for signoff's logic and arcs checks to drive, so the
 tie_levels bench (benches/tie_levels.sp) stands in for them at every
 corner. It pulls HI to VGND and LO to VPWR through 1 Mohm each, so an output
 that its own device does not drive reads at the other rail. The spec rows
-tie_hi and tie_lo hold each output within 0.05 V of its rail. The fault
-tie_hi_floating removes the contact of XMPH, and tie_hi must refuse it.
+tie_hi and tie_lo hold each output within 0.05 V of its rail.
+
+The figures below are from ``signoff sim signoff/agcell7.toml tie_levels``
+at each corner, on the working tree before commit 3ff2961. The CI run of
+commit 3ff2961 gave the same worst values, 0.0196 V on HI at ss_n40C_1v60
+and 0.0060 V on LO at ss_100C_1v60.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Corner
+     - HI below VPWR, V
+     - LO above VGND, V
+   * - tt_025C_1v80
+     - 0.0159
+     - 0.0040
+   * - ss_100C_1v60
+     - 0.0189
+     - 0.0060
+   * - ss_n40C_1v60
+     - 0.0196
+     - 0.0041
+   * - ff_n40C_1v95
+     - 0.0138
+     - 0.0030
+
+The fault tie_hi_floating sets the HI contact on an island of p diffusion
+apart from the drain of XMPH, so HI floats. The LEF writer still finds
+diffusion on HI, so the views build, and tie_hi reads 1.8 V at
+tt_025C_1v80 and refuses it. A plant that removed the contact altogether
+is refused earlier, by the LEF writer, which finds no diffusion on HI.
 
 Area
 ----
