@@ -46,7 +46,7 @@ of which 10 go to characterisation.
        points, on 2 workers, no run grown past its first window
    * - models
      - 1 s
-     - 4 Liberty files, 11 Verilog models and the library file
+     - 4 Liberty files, 10 Verilog models and the library file
    * - compare
      - 29 s
      - ``signoff extract`` of the pair and its fixture, then a transient
