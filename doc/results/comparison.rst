@@ -152,6 +152,12 @@ no miss. That run gave the same figures as the CI run in every other row.
   11.1 pW in its leakiest state.
 - At ss_n40C_1v60 both cells leak under 2 pW, and ours draws two thirds of
   the kit's.
+- The kit's own Liberty gives its ha_1 a cell_leakage_power of 7.81 pW at
+  tt_025C_1v80, 9,259 pW at ss_100C_1v60, 0.71 pW at ss_n40C_1v60 and
+  7.91 pW at ff_n40C_1v95. The installed models on our bench give 8.72,
+  15.07, 1.70 and 23.51 pW. We have not found why the two differ, most of
+  all at ss_100C_1v60, so each leakage ratio compares two simulations on the
+  installed models and not our cell with the kit's Liberty.
 
 fa_28t_1
 --------
