@@ -125,8 +125,10 @@ tie_1 has no input, so it has no timing arc.
   conb_1 does, with no timing group.
 - The Verilog model assigns 1'b1 and 1'b0 and has no specify block.
 - No current flows between the supplies but the junction leakage of
-  hi_gate and lo_gate. The supply current at the operating point reads
-  -3e-17 to 3e-17 A at the four corners, which is noise under gmin. The
+  hi_gate and lo_gate. The supply current at the operating point read
+  -3e-17 to 3e-17 A at the four corners in ``python3 -m agcell7.characterise
+  --workers 2 agcell7__tie_1`` on the working tree of commit 933c066, from
+  the run logs in build/characterisation, which is noise under gmin. The
   characteriser takes a cell without inputs at the floor it can resolve,
   gmin times VDD squared, which is 3.24e-6 nW at tt_025C_1v80 with the
   project's gmin of 1e-15 S. The kit's conb_1 carries 3.24e-3 nW, which is
@@ -174,6 +176,10 @@ is refused earlier, by the LEF writer, which finds no diffusion on HI.
 
 Area
 ----
+
+Our area is the area_um2 figure of signoff's lvs check in the clean-clone
+CI run of commit 3ff2961, which equals the LEF width times 2.38. The kit's
+is its LEF width times 2.72.
 
 .. list-table::
    :header-rows: 1
