@@ -29,3 +29,23 @@ def test_a_cell_without_inner_pfets_is_refused():
     text = (ROOT / "netlist" / f"{cell}.spice").read_text()
     with pytest.raises(core_width.StudyError, match="no pfet drives an inner node"):
         core_width.variant(text, cell, 0.64)
+
+
+def test_the_drawn_variant_sets_only_the_inner_pfets():
+    layout, count = core_width.drawn_variant("agcell7__ha_1", 0.52)
+    pfets = sorted(w for kind, _, w, _ in layout.devices if kind == "pfet")
+    assert count == 5
+    assert pfets == [520] * 5 + [860] * 2
+
+
+def test_the_drawn_variant_stops_at_the_widest_pfet_the_layout_allows():
+    core_width.drawn_variant("agcell7__ha_1", 0.63)
+    with pytest.raises(core_width.StudyError, match="licon.9"):
+        core_width.drawn_variant("agcell7__ha_1", 0.64)
+
+
+def test_a_cell_without_a_drawn_width_or_a_layout_is_refused():
+    with pytest.raises(core_width.StudyError, match="sets no inner pfet width WP"):
+        core_width.drawn_variant("agcell7__tap_1", 0.52)
+    with pytest.raises(core_width.StudyError, match="no layout description"):
+        core_width.drawn_variant("agcell7__fa_28t_1", 0.52)

@@ -304,10 +304,10 @@ HAND = {
         "Y": ("ANTENNADIFFAREA", (1.045 - 0.765) * (0.43 + 0.86)),  # gate at 0.69
     },
     "agcell7__ha_1": {
-        "A": ("ANTENNAGATEAREA", (2 * 0.43 + 2 * 0.64) * 0.15),  # XMNN1, XMNX2, XMPN1, XMPX3
-        "B": ("ANTENNAGATEAREA", (2 * 0.43 + 2 * 0.64) * 0.15),  # XMNN2, XMNX3, XMPN2, XMPX2
-        "COUT": ("ANTENNADIFFAREA", (4.685 - 4.425) * (0.43 + 0.86)),  # nand gate at 4.35
-        "SUM": ("ANTENNADIFFAREA", (0.395 - 0.135) * (0.43 + 0.86)),  # xnor gate at 0.47
+        "A": ("ANTENNAGATEAREA", (2 * 0.43 + 2 * 0.63) * 0.15),  # XMNN1, XMNX2, XMPN1, XMPX2
+        "B": ("ANTENNAGATEAREA", (2 * 0.43 + 2 * 0.63) * 0.15),  # XMNN2, XMNX3, XMPN2, XMPX3
+        "COUT": ("ANTENNADIFFAREA", (4.425 - 4.125) * (0.43 + 0.86)),  # nand gate at 4.05
+        "SUM": ("ANTENNADIFFAREA", (0.435 - 0.135) * (0.43 + 0.86)),  # xnor gate at 0.51
     },
 }
 AREA_ATTRIBUTE = {"ANTENNAGATEAREA": "gate_area", "ANTENNADIFFAREA": "diff_area"}
@@ -571,7 +571,7 @@ def test_dropped_gate_area_is_found(tmp_path):
     assert antenna_problems("agcell7__inv_1", lefs["agcell7__inv_1"]) == [
         "agcell7__inv_1 pin A: LEF has no ANTENNAGATEAREA, hand calculation 0.1935 um2"]
     assert antenna_problems("agcell7__ha_1", lefs["agcell7__ha_1"]) == [
-        "agcell7__ha_1 pin A: LEF has no ANTENNAGATEAREA, hand calculation 0.321 um2"]
+        "agcell7__ha_1 pin A: LEF has no ANTENNAGATEAREA, hand calculation 0.318 um2"]
 
 
 # REFUSALS OF THE CHECKS

@@ -114,10 +114,10 @@ module agcell7__ha_1 (
     // cell_rise and cell_fall of agcell7_tt_025C_1v80 at 0.122 ns input slew and 0.007 pF load
     // Where an input has an arc of each sense, the path takes the slower of the two.
     specify
-        (A => COUT) = (0.186, 0.188);
-        (B => COUT) = (0.185, 0.200);
-        (A => SUM) = (0.246, 0.233);
-        (B => SUM) = (0.268, 0.231);
+        (A => COUT) = (0.192, 0.195);
+        (B => COUT) = (0.187, 0.206);
+        (A => SUM) = (0.274, 0.266);
+        (B => SUM) = (0.276, 0.261);
     endspecify
 endmodule
 `endcelldefine

@@ -53,7 +53,7 @@ C {lab_pin.sym} -20 320 0 0 {name=l6 sig_type=std_logic lab=B}
 C {lab_pin.sym} 20 350 0 1 {name=l7 sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 20 320 0 1 {name=l8 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -160 0 0 {name=MPN1
-W=0.64
+W=0.63
 L=0.15
 nf=1
 mult=1
@@ -71,7 +71,7 @@ C {lab_pin.sym} -20 -160 0 0 {name=l10 sig_type=std_logic lab=A}
 C {lab_pin.sym} 20 -130 0 1 {name=l11 sig_type=std_logic lab=nand}
 C {lab_pin.sym} 20 -160 0 1 {name=l12 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -160 0 0 {name=MPN2
-W=0.64
+W=0.63
 L=0.15
 nf=1
 mult=1
@@ -102,9 +102,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 130 0 1 {name=l17 sig_type=std_logic lab=xnor}
+C {lab_pin.sym} 620 130 0 1 {name=l17 sig_type=std_logic lab=xnor_shared}
 C {lab_pin.sym} 580 160 0 0 {name=l18 sig_type=std_logic lab=nand}
-C {lab_pin.sym} 620 190 0 1 {name=l19 sig_type=std_logic lab=xnor_shared}
+C {lab_pin.sym} 620 190 0 1 {name=l19 sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 620 160 0 1 {name=l20 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 600 320 0 0 {name=MNX2
 W=0.43
@@ -120,9 +120,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 290 0 1 {name=l21 sig_type=std_logic lab=xnor_shared}
+C {lab_pin.sym} 620 290 0 1 {name=l21 sig_type=std_logic lab=xnor}
 C {lab_pin.sym} 580 320 0 0 {name=l22 sig_type=std_logic lab=A}
-C {lab_pin.sym} 620 350 0 1 {name=l23 sig_type=std_logic lab=VGND}
+C {lab_pin.sym} 620 350 0 1 {name=l23 sig_type=std_logic lab=xnor_shared}
 C {lab_pin.sym} 620 320 0 1 {name=l24 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 800 320 0 0 {name=MNX3
 W=0.43
@@ -138,12 +138,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 820 290 0 1 {name=l25 sig_type=std_logic lab=xnor_shared}
+C {lab_pin.sym} 820 290 0 1 {name=l25 sig_type=std_logic lab=xnor}
 C {lab_pin.sym} 780 320 0 0 {name=l26 sig_type=std_logic lab=B}
-C {lab_pin.sym} 820 350 0 1 {name=l27 sig_type=std_logic lab=VGND}
+C {lab_pin.sym} 820 350 0 1 {name=l27 sig_type=std_logic lab=xnor_shared}
 C {lab_pin.sym} 820 320 0 1 {name=l28 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -160 0 0 {name=MPX1
-W=0.64
+W=0.63
 L=0.15
 nf=1
 mult=1
@@ -161,7 +161,7 @@ C {lab_pin.sym} 580 -160 0 0 {name=l30 sig_type=std_logic lab=nand}
 C {lab_pin.sym} 620 -130 0 1 {name=l31 sig_type=std_logic lab=xnor}
 C {lab_pin.sym} 620 -160 0 1 {name=l32 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -160 0 0 {name=MPX2
-W=0.64
+W=0.63
 L=0.15
 nf=1
 mult=1
@@ -175,11 +175,11 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 820 -190 0 1 {name=l33 sig_type=std_logic lab=xnor_series}
-C {lab_pin.sym} 780 -160 0 0 {name=l34 sig_type=std_logic lab=B}
+C {lab_pin.sym} 780 -160 0 0 {name=l34 sig_type=std_logic lab=A}
 C {lab_pin.sym} 820 -130 0 1 {name=l35 sig_type=std_logic lab=xnor}
 C {lab_pin.sym} 820 -160 0 1 {name=l36 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -320 0 0 {name=MPX3
-W=0.64
+W=0.63
 L=0.15
 nf=1
 mult=1
@@ -193,7 +193,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 820 -350 0 1 {name=l37 sig_type=std_logic lab=VPWR}
-C {lab_pin.sym} 780 -320 0 0 {name=l38 sig_type=std_logic lab=A}
+C {lab_pin.sym} 780 -320 0 0 {name=l38 sig_type=std_logic lab=B}
 C {lab_pin.sym} 820 -290 0 1 {name=l39 sig_type=std_logic lab=xnor_series}
 C {lab_pin.sym} 820 -320 0 1 {name=l40 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 160 0 0 {name=MNO1
