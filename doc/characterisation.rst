@@ -410,7 +410,7 @@ Run counts and stage times
    * - ha_1
      - 294
      - 4
-     - 58.7
+     - 77.9
    * - tie_1
      - none
      - 1
@@ -419,6 +419,11 @@ Run counts and stage times
 tie_1's time is from ``python3 -m agcell7.characterise --workers 2
 agcell7__tie_1`` on the working tree of commit 933c066, and is nearly all
 the loading of the models.
+
+ha_1's time is from ``python3 -m agcell7.characterise --workers 2
+agcell7__ha_1`` on commit b18635c, the 10-site layout, while two step
+checks ran beside it on the same 8 cores. Its Liberty matched the
+committed one byte for byte.
 
 Each job is one cell at one corner in one ngspice process, which loads the
 models once and sweeps the grid. The 16 jobs, 2016 transients in all, ran

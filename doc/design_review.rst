@@ -139,9 +139,9 @@ Findings R1 to R15
        0.885 um and the layout writer refuses a wider device. fa_28t_1 at
        most 16 sites and ha_1 at most 10, with the drive given up
        reported.
-     - The fold limits hold. ha_1 passes its area goal at 11 sites, 12.04
-       um2 (doc/cells/ha_1.rst says why 10 sites did not route), and
-       doc/results/comparison.rst gives the drive given up. fa_28t_1 has no
+     - The fold limits hold. ha_1 passes its area goal at 10 sites, 10.948
+       um2 (doc/cells/ha_1.rst), and doc/results/comparison.rst gives the
+       drive given up. fa_28t_1 has no
        layout yet and stands in signoff/pending with what the layout
        searches found.
    * - R12
@@ -312,8 +312,9 @@ tests/test_access.py holds each at its limit and 0.01 past it.
      - ``python3 -m agcell7.access`` classes each cell by its family, and
        tests/test_access.py passes an adder with every track blocked away
        from its pins and holds cell met1 at 0.07 from both sides in either
-       class. fa_28t_1's layout (issue 18) and ha_1's redraw (issue 19) are
-       listed in signoff/pending.
+       class. ha_1, redrawn at 10 sites with met1, passes it with a free
+       crossing on every pin (doc/cells/ha_1.rst). fa_28t_1's layout
+       (issue 18) is listed in signoff/pending.
    * - T2
      - high
      - A strap is OBS in the LEF, so an input whose only crossing lies under

@@ -28,13 +28,9 @@ above 1 is drive given up.
 ha_1
 ----
 
-agcell7__ha_1 against sky130_fd_sc_hd__ha_1, from ``make compare`` in the
-CI run of commit cf18302, with no miss. ``make compare`` on commit 23322cc
-gave the same table. Capacitance is the larger of rise and fall.
-
-The leakage rows come from the command of ``make compare`` on 2 workers,
-on the working tree of commit 1d44ee3 with the leakage figure added, with
-no miss. That run gave the same figures as the CI run in every other row.
+agcell7__ha_1 against sky130_fd_sc_hd__ha_1, from ``make compare`` on
+2 workers on commit b18635c, the 10-site layout, with no miss.
+Capacitance is the larger of rise and fall.
 
 .. list-table::
    :header-rows: 1
@@ -46,44 +42,44 @@ no miss. That run gave the same figures as the CI run in every other row.
      - ss_100C_1v60 ours
      - ss_100C kit
    * - Area, um2
-     - 12.043
+     - 10.948
      - 12.512
-     - 12.043
+     - 10.948
      - 12.512
    * - Input A, fF
-     - 3.19
+     - 3.08
      - 3.24
-     - 3.14
+     - 3.05
      - 3.15
    * - Input B, fF
-     - 3.61
+     - 3.34
      - 3.03
-     - 3.55
+     - 3.31
      - 2.96
    * - Worst delay, ps
-     - 232.3
+     - 240.9
      - 326.9
-     - 342.7
+     - 386.5
      - 529.1
    * - Energy, fJ
-     - 25.51
+     - 27.14
      - 26.10
-     - 20.64
+     - 22.00
      - 20.95
    * - Leakage, pW
-     - 765.0
+     - 751.5
      - 8.72
-     - 4877.1
+     - 4808.0
      - 15.07
    * - Fall resistance, kohm
-     - 5.07
+     - 5.08
      - 3.60
-     - 8.35
+     - 8.34
      - 7.00
    * - Rise resistance, kohm
-     - 6.30
+     - 6.32
      - 6.64
-     - 8.21
+     - 8.24
      - 10.44
 
 .. list-table::
@@ -96,56 +92,60 @@ no miss. That run gave the same figures as the CI run in every other row.
      - ss_n40C_1v60
      - ff_n40C_1v95
    * - Area
-     - 0.963
-     - 0.963
-     - 0.963
-     - 0.963
+     - 0.875
+     - 0.875
+     - 0.875
+     - 0.875
    * - Worst delay
-     - 0.711
-     - 0.648
-     - 0.640
-     - 0.723
+     - 0.737
+     - 0.731
+     - 0.671
+     - 0.742
    * - Energy
-     - 0.978
-     - 0.985
-     - 0.975
-     - 0.972
+     - 1.040
+     - 1.050
+     - 1.040
+     - 1.033
    * - Largest input capacitance
-     - 1.112
-     - 1.126
-     - 1.118
-     - 1.106
+     - 1.031
+     - 1.050
+     - 1.030
+     - 1.023
    * - Leakage
-     - 87.7
-     - 323.7
-     - 0.667
-     - 6.40
+     - 86.2
+     - 319.1
+     - 0.670
+     - 6.29
    * - Fall resistance
-     - 1.407
-     - 1.192
-     - 1.271
      - 1.409
+     - 1.191
+     - 1.273
+     - 1.413
    * - Rise resistance
-     - 0.949
-     - 0.787
-     - 0.773
-     - 1.087
+     - 0.951
+     - 0.789
+     - 0.774
+     - 1.088
 
-- Our ha_1 is 3.7% smaller. At 11 sites it is one site wider than the
-  kit's, which takes most of the 12.5% row-height saving (doc/cells/ha_1.rst
-  says why 10 sites did not route).
-- It is 28% to 36% faster on this bench. The kit's pull-ups are
-  pfet_01v8_hvt, ours pfet_01v8, and our inner pfets are 0.64 um against
+- Our ha_1 is 12.5% smaller. It has the kit's width in a row 12.5% lower
+  (doc/cells/ha_1.rst).
+- It is 26% to 33% faster on this bench. The kit's pull-ups are
+  pfet_01v8_hvt, ours pfet_01v8, and our inner pfets are 0.63 um against
   the kit's 0.42 um.
+- It takes 3% to 5% more energy a transition. The 11-site cell, wired in
+  li1 alone, took 1.5% to 2.8% less in the run of commit cf18302, and its
+  worst delay at tt_025C_1v80 was 232.3 ps against 240.9 ps now. We have
+  not split the change between the met1 wiring, the reordered oai21 and
+  the 0.01 um narrower inner pfets.
 - The output nfet is 0.43 um against the kit's 0.65 um, so our outputs
   fall through 19% to 41% more resistance. The rise is as strong or
   stronger, except at ff_n40C_1v95, where it is 9% weaker.
-- B's capacitance is 19% above the kit's and A's 1% below, though both
-  drive the same four gates. B's li1 run lies between the two nand runs
-  (doc/cells/ha_1.rst), and the extracted netlist holds 0.38 fF from B to
-  nand against 0.06 fF from A.
-- Our ha_1 leaks 88 times as much as the kit's at tt_025C_1v80, 324 times
-  at ss_100C_1v60 and 6.4 times at ff_n40C_1v95. Our pull-ups are
+- B's capacitance is 6% to 9% above A's, though both drive the same four
+  gates. The extracted netlist gives the two pins nearly the same wiring
+  capacitance, 0.87 fF on B and 0.90 fF on A, so the difference lies in
+  the devices, and we have not traced it.
+- Our ha_1 leaks 86 times as much as the kit's at tt_025C_1v80, 319 times
+  at ss_100C_1v60 and 6.3 times at ff_n40C_1v95. Our pull-ups are
   pfet_01v8 and the kit's pfet_01v8_hvt. At tt_025C_1v80, inv_1's off
   pfet_01v8 of 0.86 um alone draws 220 pA in the hand deck of the
   comparison's tests, which is 400 pW, while the kit's whole ha_1 draws

@@ -11,7 +11,7 @@ Every cell is rebuilt from source: an xschem schematic for the circuit and a Pyt
 | agcell7__inv_1 | Y = !A | 3 | 3.2844 |
 | agcell7__and2_1 | X = A & B | 5 | 5.474 |
 | agcell7__buf_2 | X = A | 4 | 4.3792 |
-| agcell7__ha_1 | SUM = A ^ B, COUT = A & B | 11 | 12.0428 |
+| agcell7__ha_1 | SUM = A ^ B, COUT = A & B | 10 | 10.948 |
 | agcell7__tie_1 | HI = 1, LO = 0 | 3 | 3.2844 |
 | agcell7__tap_1 | n-well tap to VPWR, substrate tap to VGND | 1 | 1.0948 |
 | agcell7__fill_1, _2, _4, _8 | filler | 1, 2, 4, 8 | 1.0948 per site |
