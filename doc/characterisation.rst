@@ -318,7 +318,10 @@ at the library's step and at a reference step of a thousandth of the input
 edge, never over 0.99 ps and with no output edge, and prints the worst
 difference of its delay and slew tables over signoff's tolerance, the
 larger of 5% and 2 ps. The runs below were made with the code of commit
-886938e.
+886938e, except ha_1's. Those ran on the 10-site cell, extracted from the
+working tree of commit e46398a holding the layout and schematic that
+commit b18635c committed, with 2 workers a corner. The library runs took
+62 s and 60 s, the references 1276 s and 1267 s.
 
 .. list-table::
    :header-rows: 1
@@ -339,11 +342,11 @@ larger of 5% and 2 ps. The runs below were made with the code of commit
    * - ha_1
      - tt_025C_1v80
      - B to SUM rise_transition
-     - 0.397
+     - 0.342
    * - ha_1
      - ff_n40C_1v95
-     - A to SUM rise_transition
-     - 0.411
+     - B to SUM rise_transition
+     - 0.430
    * - fa_28t_1, schematic netlist
      - tt_025C_1v80
      - B to SUM rise_transition
@@ -358,9 +361,11 @@ fa_28t_1 has no layout yet, so its check ran on the schematic netlist with
 function added to agcell7/library.py in the working tree. Its library runs
 took 154 s and 156 s on one worker, its references 3400 s and 3349 s.
 
-The worst entries of ha_1 lie at the 1.5 ns slew and the two smallest
-loads. There the step is 6.6 ps, bound to the input edge, while SUM's
-20% to 80% edge is 20 to 30 ps, and the slews read 0.7 to 0.8 ps long.
+In the runs of commit 886938e on the 11-site cell, the worst entries of
+ha_1 lay at the 1.5 ns slew and the two smallest loads. There the step is
+6.6 ps, bound to the input edge, while SUM's 20% to 80% edge is 20 to
+30 ps, and the slews read 0.7 to 0.8 ps long. We have not read where the
+10-site cell's worst entries lie.
 fa_28t_1's 0.69 at tt_025C_1v80 lies at the same point, the 1.5 ns slew
 and the smallest load, where B falling with A low and CIN high gives a SUM
 slew of 19.8 ps against the reference's 18.4 ps (from the two runs' logs,
