@@ -141,9 +141,8 @@ Findings R1 to R15
        reported.
      - The fold limits hold. ha_1 passes its area goal at 10 sites, 10.948
        um2 (doc/cells/ha_1.rst), and doc/results/comparison.rst gives the
-       drive given up. fa_28t_1 has no
-       layout yet and stands in signoff/pending with what the layout
-       searches found.
+       drive given up. fa_28t_1 is drawn at 18 sites and stands in
+       signoff/pending until it is characterised.
    * - R12
      - medium
      - Loading each output with four of its own inputs gives the kit's fa_1
@@ -313,8 +312,9 @@ tests/test_access.py holds each at its limit and 0.01 past it.
        tests/test_access.py passes an adder with every track blocked away
        from its pins and holds cell met1 at 0.07 from both sides in either
        class. ha_1, redrawn at 10 sites with met1, passes it with a free
-       crossing on every pin (doc/cells/ha_1.rst). fa_28t_1's layout
-       (issue 18) is listed in signoff/pending.
+       crossing on every pin (doc/cells/ha_1.rst), and so did fa_28t_1 at
+       18 sites in a run outside CI (doc/cells/fa_28t_1.rst). fa_28t_1
+       joins the library and CI once it is characterised (signoff/pending).
    * - T2
      - high
      - A strap is OBS in the LEF, so an input whose only crossing lies under
@@ -354,5 +354,6 @@ tests/test_access.py holds each at its limit and 0.01 past it.
        from each pad to an li1 column through the gap. fa_28t_1's best gate
        order needs 7.75 by width alone.
      - fa_28t_1 aims at 17 sites and stays at 18 or under (19.71 um2).
-     - The goal agcell7__fa_28t_1.area_um2. The layout is not drawn yet,
-       and signoff/pending gives what its search found.
+     - The goal agcell7__fa_28t_1.area_um2. The 18-site layout measures
+       19.706 um2 (doc/cells/fa_28t_1.rst), and the goal stays in
+       signoff/pending until the cell joins the library.

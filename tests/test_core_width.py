@@ -44,8 +44,9 @@ def test_the_drawn_variant_stops_at_the_widest_pfet_the_layout_allows():
         core_width.drawn_variant("agcell7__ha_1", 0.64)
 
 
-def test_a_cell_without_a_drawn_width_or_a_layout_is_refused():
+def test_a_cell_without_a_drawn_width_or_a_layout_is_refused(tmp_path, monkeypatch):
     with pytest.raises(core_width.StudyError, match="sets no inner pfet width WP"):
         core_width.drawn_variant("agcell7__tap_1", 0.52)
+    monkeypatch.chdir(tmp_path)
     with pytest.raises(core_width.StudyError, match="no layout description"):
-        core_width.drawn_variant("agcell7__fa_28t_1", 0.52)
+        core_width.drawn_variant("agcell7__ha_1", 0.52)

@@ -108,7 +108,7 @@ C {lab_pin.sym} 380 320 0 0 {name=l18 sig_type=std_logic lab=B}
 C {lab_pin.sym} 420 350 0 1 {name=l19 sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 420 320 0 1 {name=l20 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -160 0 0 {name=MPC1
-W=0.64
+W=0.63
 L=0.15
 nf=1
 mult=1
@@ -126,7 +126,7 @@ C {lab_pin.sym} -20 -160 0 0 {name=l22 sig_type=std_logic lab=A}
 C {lab_pin.sym} 20 -130 0 1 {name=l23 sig_type=std_logic lab=cout_bar}
 C {lab_pin.sym} 20 -160 0 1 {name=l24 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -320 0 0 {name=MPC2
-W=0.64
+W=0.63
 L=0.15
 nf=1
 mult=1
@@ -144,7 +144,7 @@ C {lab_pin.sym} -20 -320 0 0 {name=l26 sig_type=std_logic lab=B}
 C {lab_pin.sym} 20 -290 0 1 {name=l27 sig_type=std_logic lab=carry_series_p}
 C {lab_pin.sym} 20 -320 0 1 {name=l28 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -160 0 0 {name=MPC3
-W=0.64
+W=0.63
 L=0.15
 nf=1
 mult=1
@@ -162,7 +162,7 @@ C {lab_pin.sym} 180 -160 0 0 {name=l30 sig_type=std_logic lab=CIN}
 C {lab_pin.sym} 220 -130 0 1 {name=l31 sig_type=std_logic lab=cout_bar}
 C {lab_pin.sym} 220 -160 0 1 {name=l32 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -320 0 0 {name=MPC4
-W=0.64
+W=0.63
 L=0.15
 nf=1
 mult=1
@@ -180,7 +180,7 @@ C {lab_pin.sym} 180 -320 0 0 {name=l34 sig_type=std_logic lab=A}
 C {lab_pin.sym} 220 -290 0 1 {name=l35 sig_type=std_logic lab=carry_shared_p}
 C {lab_pin.sym} 220 -320 0 1 {name=l36 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -320 0 0 {name=MPC5
-W=0.64
+W=0.63
 L=0.15
 nf=1
 mult=1
@@ -284,7 +284,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1420 130 0 1 {name=l57 sig_type=std_logic lab=sum_bar}
-C {lab_pin.sym} 1380 160 0 0 {name=l58 sig_type=std_logic lab=A}
+C {lab_pin.sym} 1380 160 0 0 {name=l58 sig_type=std_logic lab=CIN}
 C {lab_pin.sym} 1420 190 0 1 {name=l59 sig_type=std_logic lab=sum_series1_n}
 C {lab_pin.sym} 1420 160 0 1 {name=l60 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 320 0 0 {name=MNS6
@@ -320,11 +320,11 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1420 450 0 1 {name=l65 sig_type=std_logic lab=sum_series2_n}
-C {lab_pin.sym} 1380 480 0 0 {name=l66 sig_type=std_logic lab=CIN}
+C {lab_pin.sym} 1380 480 0 0 {name=l66 sig_type=std_logic lab=A}
 C {lab_pin.sym} 1420 510 0 1 {name=l67 sig_type=std_logic lab=VGND}
 C {lab_pin.sym} 1420 480 0 1 {name=l68 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -160 0 0 {name=MPS1
-W=0.64
+W=0.63
 L=0.15
 nf=1
 mult=1
@@ -342,7 +342,7 @@ C {lab_pin.sym} 780 -160 0 0 {name=l70 sig_type=std_logic lab=cout_bar}
 C {lab_pin.sym} 820 -130 0 1 {name=l71 sig_type=std_logic lab=sum_bar}
 C {lab_pin.sym} 820 -160 0 1 {name=l72 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -320 0 0 {name=MPS2
-W=0.64
+W=0.63
 L=0.15
 nf=1
 mult=1
@@ -360,7 +360,7 @@ C {lab_pin.sym} 780 -320 0 0 {name=l74 sig_type=std_logic lab=A}
 C {lab_pin.sym} 820 -290 0 1 {name=l75 sig_type=std_logic lab=sum_shared_p}
 C {lab_pin.sym} 820 -320 0 1 {name=l76 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -320 0 0 {name=MPS3
-W=0.64
+W=0.63
 L=0.15
 nf=1
 mult=1
@@ -378,7 +378,7 @@ C {lab_pin.sym} 980 -320 0 0 {name=l78 sig_type=std_logic lab=B}
 C {lab_pin.sym} 1020 -290 0 1 {name=l79 sig_type=std_logic lab=sum_shared_p}
 C {lab_pin.sym} 1020 -320 0 1 {name=l80 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -320 0 0 {name=MPS4
-W=0.64
+W=0.63
 L=0.15
 nf=1
 mult=1
@@ -396,7 +396,7 @@ C {lab_pin.sym} 1180 -320 0 0 {name=l82 sig_type=std_logic lab=CIN}
 C {lab_pin.sym} 1220 -290 0 1 {name=l83 sig_type=std_logic lab=sum_shared_p}
 C {lab_pin.sym} 1220 -320 0 1 {name=l84 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -160 0 0 {name=MPS5
-W=0.64
+W=0.63
 L=0.15
 nf=1
 mult=1
@@ -410,11 +410,11 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1420 -190 0 1 {name=l85 sig_type=std_logic lab=sum_series1_p}
-C {lab_pin.sym} 1380 -160 0 0 {name=l86 sig_type=std_logic lab=A}
+C {lab_pin.sym} 1380 -160 0 0 {name=l86 sig_type=std_logic lab=CIN}
 C {lab_pin.sym} 1420 -130 0 1 {name=l87 sig_type=std_logic lab=sum_bar}
 C {lab_pin.sym} 1420 -160 0 1 {name=l88 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -320 0 0 {name=MPS6
-W=0.64
+W=0.63
 L=0.15
 nf=1
 mult=1
@@ -432,7 +432,7 @@ C {lab_pin.sym} 1380 -320 0 0 {name=l90 sig_type=std_logic lab=B}
 C {lab_pin.sym} 1420 -290 0 1 {name=l91 sig_type=std_logic lab=sum_series1_p}
 C {lab_pin.sym} 1420 -320 0 1 {name=l92 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -480 0 0 {name=MPS7
-W=0.64
+W=0.63
 L=0.15
 nf=1
 mult=1
@@ -446,7 +446,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1420 -510 0 1 {name=l93 sig_type=std_logic lab=VPWR}
-C {lab_pin.sym} 1380 -480 0 0 {name=l94 sig_type=std_logic lab=CIN}
+C {lab_pin.sym} 1380 -480 0 0 {name=l94 sig_type=std_logic lab=A}
 C {lab_pin.sym} 1420 -450 0 1 {name=l95 sig_type=std_logic lab=sum_series2_p}
 C {lab_pin.sym} 1420 -480 0 1 {name=l96 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 160 0 0 {name=MNO1

@@ -16,7 +16,7 @@ Every cell is rebuilt from source: an xschem schematic for the circuit and a Pyt
 | agcell7__tap_1 | n-well tap to VPWR, substrate tap to VGND | 1 | 1.0948 |
 | agcell7__fill_1, _2, _4, _8 | filler | 1, 2, 4, 8 | 1.0948 per site |
 
-The logic cells have Liberty at four corners in lib/ and Verilog models in verilog/ (doc/characterisation.rst), and doc/results/comparison.rst sets ha_1 beside the kit's ha_1. fa_28t_1 has its schematic but no layout yet. The other full adders, the compressor and the proof blocks are still to come. signoff/pending lists every item that remains.
+The logic cells have Liberty at four corners in lib/ and Verilog models in verilog/ (doc/characterisation.rst), and doc/results/comparison.rst sets ha_1 beside the kit's ha_1. fa_28t_1 is drawn at 18 sites but waits for its characterisation before it joins the library (doc/cells/fa_28t_1.rst). The other full adders, the compressor and the proof blocks are still to come. signoff/pending lists every item that remains.
 
 ## Commands
 
