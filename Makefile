@@ -6,13 +6,13 @@ CONFIG := signoff/agcell7.toml
 # Each stage prints its wall time after its own counts.
 STAGE = @start=$$(date +%s); $(2) || exit 1; echo "stage $(1): $$(( $$(date +%s) - start )) s"
 
-LOGIC_CELLS := agcell7__inv_1 agcell7__and2_1 agcell7__buf_2 agcell7__ha_1 agcell7__tie_1
+LOGIC_CELLS := agcell7__inv_1 agcell7__and2_1 agcell7__buf_2 agcell7__ha_1 agcell7__fa_28t_1 agcell7__tie_1
 
 # The comparison bench drives with inv_2 and loads with inv_1; the tests measure fa_1 and ha_1.
 KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__ha_1 sky130_fd_sc_hd__fa_1
 
 # Each pair is one of ours and the kit's cell of the same function.
-COMPARE ?= agcell7__ha_1=sky130_fd_sc_hd__ha_1
+COMPARE ?= agcell7__ha_1=sky130_fd_sc_hd__ha_1 agcell7__fa_28t_1=sky130_fd_sc_hd__fa_1
 COMPARE_CELLS = $(sort $(subst =, ,$(COMPARE)) $(KIT_CELLS))
 
 .PHONY: all test setup views ties access extract characterise models compare pytest signoff pending update lock clean

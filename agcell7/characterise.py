@@ -337,7 +337,7 @@ class Job:
     output_floor: float = OUTPUT_EDGE_NS_PER_PF
     least_step: float = LEAST_STEP_NS
     most_step: float = None  # ns, a ceiling for reference runs
-    regrown: int = 0  # runs simulated again in a longer window
+    regrown: int = 0  # runs simulated again in a longer window or on their falling edge alone
 
     def label(self):
         return f"{self.cell.name} at {self.corner.name}"
@@ -603,17 +603,30 @@ def agree(earlier, later):
     return True
 
 
+def first_edge_agrees(run, earlier, values):
+    """True where the rising edge's figures of the last window agree with those of the window before."""
+    before = earlier.get(run.name)
+    if before is None:
+        return False
+    first = f"{run.name}_1_"
+    later = figures_of(run, values)
+    return agree({k: v for k, v in before.items() if k.startswith(first)},
+                 {k: v for k, v in later.items() if k.startswith(first)})
+
+
 def simulate(job):
     """The values of every run, each in a window long enough for its outputs to settle.
 
     A run that misses a crossing or ends off a rail runs again, with the others
     that did, in a window twice as long, until it settles in two windows in a
-    row with figures that agree. After WINDOW_GROWTHS growths it fails.
+    row with figures that agree. After WINDOW_GROWTHS growths a run whose
+    falling edge alone still moves runs that edge alone, and any other fails.
     """
     describe = describer(job)
     folder = job.folder
     values = spice.run(deck(job), folder, job.label(), describe, crossings(job.runs))
     growing = [run for run in job.runs if not settled(job, run, values)]
+    earlier = {}
     for growth in range(1, WINDOW_GROWTHS + 1):
         if not growing:
             break
@@ -627,6 +640,21 @@ def simulate(job):
         values.update(spice.run(deck(again), folder, job.label(), describe, crossings(growing)))
         growing = [run for run in growing if not settled(job, run, values) or earlier[run.name] is None
                    or not agree(earlier[run.name], figures_of(run, values))]
+
+    # A falling edge can start where the rising edge left a node floating, and
+    # then reads later in each longer window while the node leaks. Where only
+    # that second edge still moves, it runs once more alone, from the DC
+    # operating point of its starting state, which is that state long after.
+    alone = [replace(run, edges=(2,)) for run in growing
+             if run.edges == (1, 2) and settled(job, run, values) and first_edge_agrees(run, earlier, values)]
+    if alone:
+        job.regrown += len(alone)
+        folder = job.folder / "alone"
+        again = replace(job, folder=folder, runs=alone, leakage=[], quiet=[])
+        values.update(spice.run(deck(again), folder, job.label(), describe, crossings(alone)))
+        names = {run.name for run in alone}
+        growing = [run for run in growing if run.name not in names] + [
+            run for run in alone if not settled(job, run, values)]
 
     for run in growing:
         for edge in run.edges:
@@ -954,7 +982,7 @@ def main(argv=None):
         runs = result["runs"]
         print(f"{result['cell']} {result['corner']}: {runs['screen']} screening, {runs['grid']} grid, "
               f"{runs['quiet']} quiet-output and {runs['leakage']} leakage runs, {runs['regrown']} run again "
-              f"in a longer window, in {result['seconds']} s")
+              f"in a longer window or on their falling edge alone, in {result['seconds']} s")
     total = sum(r["runs"]["screen"] + r["runs"]["grid"] + r["runs"]["quiet"] + r["runs"]["regrown"] for r in results)
     print(f"characterisation: {len(results)} jobs, {total} transients, {arguments.workers} workers, "
           f"{time.monotonic() - started:.1f} s")

@@ -4,7 +4,7 @@ from pathlib import Path
 from agcell7.magic import LayoutError
 
 PREFIX = "agcell7__"
-ROW_CELLS = ["inv_1", "and2_1", "buf_2", "ha_1", "tie_1"]
+ROW_CELLS = ["inv_1", "and2_1", "buf_2", "ha_1", "fa_28t_1", "tie_1"]
 PHYSICAL_CELLS = ["tap_1", "fill_1", "fill_2", "fill_4", "fill_8"]
 CELLS = [PREFIX + name for name in ROW_CELLS + PHYSICAL_CELLS]
 
@@ -14,6 +14,7 @@ FUNCTIONS = {
     "and2_1": {"X": "A&B"},
     "buf_2": {"X": "A"},
     "ha_1": {"COUT": "A&B", "SUM": "A^B"},
+    "fa_28t_1": {"COUT": "(A&B)|(A&CIN)|(B&CIN)", "SUM": "A^B^CIN"},
     "tie_1": {"HI": "1", "LO": "0"},
 }
 LOGIC_CELLS = [PREFIX + name for name in FUNCTIONS]

@@ -103,10 +103,18 @@ A cell slower than that first window is run again rather than refused.
   tolerance, the larger of 5% and 2 ps (0.5% for the charges). An internal
   node can still move after the outputs have settled, and the next edge
   would start from it.
-- After five growths, 32 times the first window, the run fails as a missed
-  crossing or an unsettled output.
-- Each growth loads the models again, about 10 s a deck. Each cell's line
-  from the characterise stage gives the count of runs run again.
+- After five growths, 32 times the first window, a run whose rising edge
+  agrees and whose falling edge still moves runs that falling edge once
+  more alone, from the DC operating point of the input state before it,
+  which is that state long after the rising edge. The rising edge can
+  leave a node floating between two off devices, and the falling edge
+  then reads later in each longer window while the node leaks.
+  fa_28t_1 at ss_100C_1v60 is such a cell (doc/cells/fa_28t_1.rst).
+- Any other run that has not settled and agreed after five growths fails
+  as a missed crossing, an unsettled output or moving figures.
+- Each growth and the deck of lone falling edges load the models again,
+  about 10 s a deck. Each cell's line from the characterise stage gives
+  the count of runs run again.
 
 The kit's extracted sky130_fd_sc_hd__fa_1, renamed as a stand-in for
 fa_28t_1 and given a full adder's function in its run's process only, was
@@ -436,10 +444,12 @@ on 2 workers in 196 s in the CI run of commit cf18302, against the 10
 minutes planned for four corners on 2 cores.
 
 fa_28t_1 has 54 screening runs and 833 grid runs a corner, 392 of them on
-one edge. On its schematic netlist at tt_025C_1v80 one worker took 368 s,
-in a run on the working tree before commit 730e101, still with a 20 ns/pF
-output edge, whose results were not kept. Its four corners would add about 12 minutes on 2 workers, so the
-characterise stage would take about 16 minutes, over the 10 planned.
+one edge. On the extracted 18-site cell at ss_100C_1v60, ``python3 -m
+agcell7.characterise --workers 1 --corner ss_100C_1v60 agcell7__fa_28t_1``
+took 439.9 s on the working tree of commit 9378542 with the falling edges
+run alone. 337 runs ran again, in longer windows or on their falling edge
+alone. Its four corners take the characterise stage past the 10 minutes
+planned. doc/ci.rst gives the stage's time in CI.
 
 Tests
 -----
@@ -486,8 +496,6 @@ Not done yet
 ------------
 
 - Conditional arcs, for side states that change a delay by more than 5%,
-  are not written. ha_1 has one side state an arc. fa_28t_1, the first
-  cell with two, has no layout yet.
-- Screening has run only on fa_28t_1's schematic netlist, in the step
-  check. The results keep the screened delays of each state under
+  are not written. ha_1 has one side state an arc, fa_28t_1 two.
+- The results keep the screened delays of each state under
   ``screening_ns``, for the conditional arcs to come.

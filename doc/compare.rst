@@ -352,8 +352,6 @@ less resistance than it rises.
 Not done yet
 ------------
 
-- fa_28t_1 has no layout yet, so ``COMPARE`` in the Makefile holds the
-  ha_1 pair alone. ``make`` and ``make test`` run ``make compare``.
 - signoff can run the bench as a ``[[bench]]`` with ``command =``: a trial
   with kit cells in ``cell`` got their extracted netlists in
   ``$SIGNOFF_NETLIST``. It refuses cells outside ``[library] cells``, and a

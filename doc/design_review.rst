@@ -127,9 +127,8 @@ Findings R1 to R15
      - The characteriser screens side states at three grid points and
        bounds the step to a fixed count on each edge. CI prints its run
        counts and wall time, and doc/characterisation.rst records them.
-       ha_1, too, has one side state an arc. Screening has run only on
-       fa_28t_1's schematic netlist so far, in the step check, because the
-       cell has no layout yet.
+       ha_1, too, has one side state an arc. fa_28t_1, with two, is
+       screened at every corner in CI.
    * - R11
      - medium
      - The kit's fa_1 and ha_1 outputs (0.65/1.0 um) overflow the 1.315 um
@@ -141,8 +140,8 @@ Findings R1 to R15
        reported.
      - The fold limits hold. ha_1 passes its area goal at 10 sites, 10.948
        um2 (doc/cells/ha_1.rst), and doc/results/comparison.rst gives the
-       drive given up. fa_28t_1 is drawn at 18 sites and stands in
-       signoff/pending until it is characterised.
+       drive given up. fa_28t_1 passes its goal at 18 sites, 19.706 um2
+       (doc/cells/fa_28t_1.rst).
    * - R12
      - medium
      - Loading each output with four of its own inputs gives the kit's fa_1
@@ -311,10 +310,9 @@ tests/test_access.py holds each at its limit and 0.01 past it.
      - ``python3 -m agcell7.access`` classes each cell by its family, and
        tests/test_access.py passes an adder with every track blocked away
        from its pins and holds cell met1 at 0.07 from both sides in either
-       class. ha_1, redrawn at 10 sites with met1, passes it with a free
-       crossing on every pin (doc/cells/ha_1.rst), and so did fa_28t_1 at
-       18 sites in a run outside CI (doc/cells/fa_28t_1.rst). fa_28t_1
-       joins the library and CI once it is characterised (signoff/pending).
+       class. ha_1, redrawn at 10 sites with met1, and fa_28t_1, drawn at
+       18 sites with met1, pass it with a free crossing on every pin
+       (doc/cells/ha_1.rst, doc/cells/fa_28t_1.rst).
    * - T2
      - high
      - A strap is OBS in the LEF, so an input whose only crossing lies under
@@ -354,6 +352,6 @@ tests/test_access.py holds each at its limit and 0.01 past it.
        from each pad to an li1 column through the gap. fa_28t_1's best gate
        order needs 7.75 by width alone.
      - fa_28t_1 aims at 17 sites and stays at 18 or under (19.71 um2).
-     - The goal agcell7__fa_28t_1.area_um2. The 18-site layout measures
-       19.706 um2 (doc/cells/fa_28t_1.rst), and the goal stays in
-       signoff/pending until the cell joins the library.
+     - The goal agcell7__fa_28t_1.area_um2, which the 18-site layout
+       passes at 19.706 um2. doc/cells/fa_28t_1.rst gives the 0.36 that
+       17 sites would need and the contact spacings that take it.

@@ -463,6 +463,42 @@ def test_grown_run_whose_figures_keep_moving_fails(tmp_path, monkeypatch):
         characterise.simulate(scripted_job(tmp_path))
 
 
+def drifting_values(name, delay):
+    """A run whose rising edge settles and whose falling edge reads delay."""
+    return {**settled_values(name, 100e-12), f"{name}_2_d": delay}
+
+
+def falling_values(name, delay, level=1.8):
+    return {key: value for key, value in {**settled_values(name, 100e-12), f"{name}_2_d": delay,
+                                          f"{name}_2_v": level}.items() if key.startswith(f"{name}_2_")}
+
+
+def test_falling_edge_that_keeps_moving_runs_alone(tmp_path, monkeypatch):
+    unsettled = settled_values("g1", 100e-12)
+    unsettled["g1_2_v"] = 1.0
+    answers = [{**settled_values("g0", 20e-12), **unsettled}]
+    answers += [drifting_values("g1", (25 + 10 * k) * 1e-12) for k in range(characterise.WINDOW_GROWTHS)]
+    answers += [falling_values("g1", 80e-12)]
+    decks = script(monkeypatch, answers)
+    job = scripted_job(tmp_path)
+    values = characterise.simulate(job)
+    assert decks[-1] == ("alone", ["g1"]) and job.regrown == characterise.WINDOW_GROWTHS + 1
+    assert values["g1_2_d"] == 80e-12 and values["g1_1_d"] == 100e-12 and values["g0_1_d"] == 20e-12
+    assert [run.edges for run in job.runs] == [(1, 2), (1, 2)]
+
+
+def test_falling_edge_alone_that_never_settles_fails(tmp_path, monkeypatch):
+    unsettled = settled_values("g1", 100e-12)
+    unsettled["g1_2_v"] = 1.0
+    answers = [{**settled_values("g0", 20e-12), **unsettled}]
+    answers += [drifting_values("g1", (25 + 10 * k) * 1e-12) for k in range(characterise.WINDOW_GROWTHS)]
+    answers += [falling_values("g1", 80e-12, level=1.0)]
+    script(monkeypatch, answers)
+    with pytest.raises(CharacterisationError, match=r"input fall, slew 0.1 ns, load 0.02 pF: Y at 1.000 V, not settled "
+                                                     r"to 1.8 V within the 64.0 ns window"):
+        characterise.simulate(scripted_job(tmp_path))
+
+
 def test_grown_run_that_never_settles_fails(tmp_path, monkeypatch):
     unsettled = settled_values("g1", 100e-12)
     unsettled["g1_2_v"] = 1.0

@@ -123,6 +123,44 @@ endmodule
 `endcelldefine
 
 `celldefine
+module agcell7__fa_28t_1 (
+    input  A,
+    input  B,
+    input  CIN,
+    output COUT,
+    output SUM
+`ifdef USE_POWER_PINS
+  , inout  VPWR,
+    inout  VGND,
+    inout  VPB,
+    inout  VNB
+`endif
+);
+
+`ifndef USE_POWER_PINS
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+
+    assign COUT = ((A & B) | (A & CIN)) | (B & CIN);
+    assign SUM = (A ^ B) ^ CIN;
+
+    // cell_rise and cell_fall of agcell7_tt_025C_1v80 at 0.122 ns input slew and 0.007 pF load
+    // Where an input has an arc of each sense, the path takes the slower of the two.
+    specify
+        (A => COUT) = (0.226, 0.320);
+        (B => COUT) = (0.213, 0.317);
+        (CIN => COUT) = (0.213, 0.305);
+        (A => SUM) = (0.400, 0.374);
+        (B => SUM) = (0.420, 0.355);
+        (CIN => SUM) = (0.401, 0.357);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module agcell7__tie_1 (
     output HI,
     output LO

@@ -22,7 +22,7 @@ adder, with COUT = majority(A, B, CIN) and SUM = A ^ B ^ CIN.
 CIN drives three gates and A and B four each, so the carry chain's input
 is the lightest.
 
-Every nfet is 0.43 um. The 24 pfets of the two stages are 0.63 um and the
+Every nfet is 0.43 um. The 12 pfets of the two stages are 0.63 um and the
 output pfets 0.86 um.
 
 Sizing
@@ -32,11 +32,36 @@ We started from the pull-up-twice-pull-down rule, Wp = 2 Wn, taken from
 section "PDP Product" of the journal paper "Power, delay and power-delay
 product of parallel multipliers built from SERF, 10T and 28T full adders",
 which gives the outputs the single-fold inverter of inv_1, 0.43/0.86 um.
-The stage pfets are 0.63 um, the widest the layout takes, because the
-gate contacts on track 4 keep licon.9 from the pdiff above them. The
-earlier schematic study had set 0.64 um. The study on the drawn and
-extracted cell, ``python3 -m benches.core_width --drawn``, has not been run
-on this cell yet (see Not done yet).
+The stage pfets come from ``python3 -m benches.core_width --drawn
+agcell7__fa_28t_1``, the study ha_1 used (doc/cells/ha_1.rst), on the
+drawn and extracted cell on the comparison bench at tt_025C_1v80. 0.63 um
+is again the widest the layout takes, because the gate contacts on
+track 4 keep licon.9 from the pdiff above them. The run below was made on
+the working tree of commit 9378542 with the cell added to the library.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Stage pfets, um
+     - Worst delay, ps
+     - Energy, fJ
+     - Product, fJ ns
+   * - 0.42
+     - 459.2
+     - 33.17
+     - 15.232
+   * - 0.52
+     - 420.2
+     - 34.44
+     - 14.472
+   * - 0.63
+     - 390.1
+     - 35.77
+     - 13.956
+
+0.63 um gives the least product, 15% less delay than 0.42 um for 8% more
+energy.
 
 Device sizes
 ------------
@@ -428,7 +453,7 @@ width times 2.72.
      - 19.706 um2
      - sky130_fd_sc_hd__fa_1, 7.36 x 2.72 = 20.019 um2
      - 0.984
-     - at most 20.00 um2, met
+     - at most 20.00 um2, passes
 
 The cell is two sites wider than the kit's fa_1, which takes most of the
 row-height saving. The 17 sites the plan aimed at would give 18.61 um2.
@@ -436,27 +461,26 @@ row-height saving. The 17 sites the plan aimed at would give 18.61 um2.
 Checks
 ------
 
-The cell is not in agcell7/library.py or signoff/agcell7.toml yet, so CI
-does not build or check it. With both lists extended and the function
-COUT = (A&B)|(A&CIN)|(B&CIN), SUM = A^B^CIN added, on the working tree of
-commit b8c5ca4, ``signoff run signoff/agcell7.toml --only
-drc,lvs,abutment,lef,original`` passed every item of the cell. LVS matched
-28 devices and 9 ports, and DRC found no violation in Magic or KLayout.
-``python3 -m agcell7.access`` found the free crossings of the pin table.
+fa_28t_1 is in agcell7/library.py and signoff/agcell7.toml, so CI builds
+its views, characterises it at the four corners and runs every signoff
+check on it. On the working tree of commit 9378542 with the cell added,
+``signoff run signoff/agcell7.toml`` passed every item of the cell. LVS
+matched 28 devices and 9 ports, DRC found no violation in Magic or
+KLayout, and ``python3 -m agcell7.access`` found the free crossings of the
+pin table.
+
+At ss_100C_1v60 the characteriser runs some falling edges alone. In the
+screening run of A falling to COUT with B high and CIN low, after A's
+rising edge, the delay read 255.8, 276.5, 281.0, 283.8, 286.2 and 288.3 ps
+as the window doubled from 0.35 to 11.3 ns, so no two windows agreed. We
+take the cause to be sum_series2_p, which floats between the off B and A
+pfets after the rising edge and leaks, but we have not probed the node.
+Such an edge now runs once more from the DC operating point of its
+starting state (doc/characterisation.rst).
 
 Not done yet
 ------------
 
-- Characterisation settles at tt_025C_1v80, ss_n40C_1v60 and
-  ff_n40C_1v95 but not at ss_100C_1v60. In the screening run of A falling
-  to COUT, with B high and CIN low after A's rising edge, the delay reads
-  255.8, 276.5, 281.0, 283.8, 286.2 and 288.3 ps as the window doubles
-  from 0.35 to 11.3 ns, so no two windows agree within a tenth of the
-  tolerance. We take the cause to be sum_series2_p, which floats between
-  the off B and A pfets after the rising edge and leaks, but we have not
-  probed the node. The characteriser needs a defined start for such an
-  edge, such as the DC operating point of the input state before it,
-  before the cell can carry Liberty and Verilog.
-- With them come the four corners of signoff, the step check on the
-  extracted cell, the study of the stage pfet width on the extracted cell
-  and its pair in doc/results/comparison.rst. signoff/pending lists them.
+- The step check on the extracted cell, at tt_025C_1v80 and
+  ff_n40C_1v95, has not finished. Its run on the schematic netlist is in
+  doc/characterisation.rst.

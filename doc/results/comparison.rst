@@ -162,7 +162,124 @@ Capacitance is the larger of rise and fall.
 fa_28t_1
 --------
 
-fa_28t_1 is not drawn yet (signoff/pending), so the kit's fa_1 stands
-alone. Its figures from the same run of ``make compare`` with
-``COMPARE="sky130_fd_sc_hd__fa_1"`` are not recorded here, because a
-figure without its partner compares nothing.
+agcell7__fa_28t_1 against sky130_fd_sc_hd__fa_1, from ``make compare`` on
+2 workers on the working tree of commit 9378542 with fa_28t_1 added to
+the library and to ``COMPARE``, with no miss. Capacitance is the larger of
+rise and fall.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt_025C_1v80 ours
+     - tt kit
+     - ss_100C_1v60 ours
+     - ss_100C kit
+   * - Area, um2
+     - 19.706
+     - 20.019
+     - 19.706
+     - 20.019
+   * - Input A, fF
+     - 7.41
+     - 7.37
+     - 7.29
+     - 7.18
+   * - Input B, fF
+     - 7.12
+     - 6.41
+     - 6.99
+     - 6.25
+   * - Input CIN, fF
+     - 5.97
+     - 4.89
+     - 5.91
+     - 4.79
+   * - Worst delay, ps
+     - 390.1
+     - 632.1
+     - 585.4
+     - 1085.2
+   * - Energy, fJ
+     - 35.77
+     - 35.03
+     - 28.78
+     - 27.88
+   * - Leakage, pW
+     - 655.9
+     - 8.73
+     - 4491.5
+     - 16.74
+   * - Fall resistance, kohm
+     - 5.26
+     - 3.96
+     - 8.58
+     - 7.57
+   * - Rise resistance, kohm
+     - 6.35
+     - 6.69
+     - 8.30
+     - 10.51
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Ours over the kit's
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - ss_n40C_1v60
+     - ff_n40C_1v95
+   * - Area
+     - 0.984
+     - 0.984
+     - 0.984
+     - 0.984
+   * - Worst delay
+     - 0.617
+     - 0.539
+     - 0.538
+     - 0.650
+   * - Energy
+     - 1.021
+     - 1.032
+     - 1.013
+     - 1.013
+   * - Largest input capacitance
+     - 1.006
+     - 1.015
+     - 0.999
+     - 1.001
+   * - Leakage
+     - 75.1
+     - 268.3
+     - 0.645
+     - 5.54
+   * - Fall resistance
+     - 1.329
+     - 1.133
+     - 1.171
+     - 1.253
+   * - Rise resistance
+     - 0.949
+     - 0.790
+     - 0.775
+     - 1.080
+
+- Our fa_28t_1 is 1.6% smaller. At 18 sites it is two sites wider than
+  the kit's fa_1, which takes most of the 12.5% row-height saving
+  (doc/cells/fa_28t_1.rst).
+- It is 35% to 46% faster on this bench. Both worst arcs end at SUM. The
+  kit's pull-ups are pfet_01v8_hvt and ours pfet_01v8, and our stage pfets
+  are 0.63 um.
+- It takes 1% to 3% more energy a transition.
+- The largest input capacitance, on A, matches the kit's. B's is 10% to
+  12% above the kit's and CIN's 22% to 23%. We have not compared the two
+  cells' gate areas on those pins.
+- The output nfet is 0.43 um, so our outputs fall through 13% to 33%
+  more resistance. The rise is stronger, except at ff_n40C_1v95, where it
+  is 8% weaker.
+- Our fa_28t_1 leaks 75 times as much as the kit's at tt_025C_1v80, 268
+  times at ss_100C_1v60 and 5.5 times at ff_n40C_1v95, for the reason
+  given for ha_1. At ss_n40C_1v60 it draws two thirds of the kit's.

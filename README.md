@@ -12,11 +12,12 @@ Every cell is rebuilt from source: an xschem schematic for the circuit and a Pyt
 | agcell7__and2_1 | X = A & B | 5 | 5.474 |
 | agcell7__buf_2 | X = A | 4 | 4.3792 |
 | agcell7__ha_1 | SUM = A ^ B, COUT = A & B | 10 | 10.948 |
+| agcell7__fa_28t_1 | SUM = A ^ B ^ CIN, COUT = majority(A, B, CIN) | 18 | 19.706 |
 | agcell7__tie_1 | HI = 1, LO = 0 | 3 | 3.2844 |
 | agcell7__tap_1 | n-well tap to VPWR, substrate tap to VGND | 1 | 1.0948 |
 | agcell7__fill_1, _2, _4, _8 | filler | 1, 2, 4, 8 | 1.0948 per site |
 
-The logic cells have Liberty at four corners in lib/ and Verilog models in verilog/ (doc/characterisation.rst), and doc/results/comparison.rst sets ha_1 beside the kit's ha_1. fa_28t_1 is drawn at 18 sites but waits for its characterisation before it joins the library (doc/cells/fa_28t_1.rst). The other full adders, the compressor and the proof blocks are still to come. signoff/pending lists every item that remains.
+The logic cells have Liberty at four corners in lib/ and Verilog models in verilog/ (doc/characterisation.rst), and doc/results/comparison.rst sets ha_1 and fa_28t_1 beside the kit's ha_1 and fa_1. The other full adders, the compressor and the proof blocks are still to come. signoff/pending lists every item that remains.
 
 ## Commands
 
