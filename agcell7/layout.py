@@ -8,6 +8,19 @@ POWER_PORTS = ("VGND", "VNB", "VPB", "VPWR")
 PORT_USE = {"VGND": "ground", "VNB": "ground", "VPB": "power", "VPWR": "power"}
 
 
+def column(x, low, high):
+    """A minimum-width li1 column on x."""
+    half = rules.LI_WIDTH // 2
+    return (x - half, low, x + half, high)
+
+
+def across(x, low, high):
+    """li1 over a contact with the li.5 margin on both sides of the column."""
+    half = rules.LICON_SIZE // 2
+    end = rules.LI_ENCLOSE_LICON_END
+    return (x - half - end, low, x + half + end, high)
+
+
 @dataclass
 class Shape:
     layer: str
@@ -210,6 +223,29 @@ class Cell:
             y + half + rules.POLY_ENCLOSE_LICON_END,
         )
         self.add("poly", pad, net)
+
+    def gate_contact_to(self, centre, gate_x, net):
+        """A polycont at centre with its poly pad reaching across to the gate on gate_x."""
+        x, y = centre
+        half = rules.LICON_SIZE // 2
+        side = half + rules.POLY_ENCLOSE_LICON
+        end = half + rules.POLY_ENCLOSE_LICON_END
+        gate_half = rules.POLY_WIDTH // 2
+        self.gate_contact(x, y, net, pad=(
+            min(x - side, gate_x - gate_half), y - end, max(x + side, gate_x + gate_half), y + end))
+
+    def via(self, x, y, net):
+        """An mcon with its met1 cover, long along the track."""
+        self.mcon(x, y, net)
+        half = rules.MCON_SIZE // 2
+        side = half + rules.MET1_ENCLOSE_MCON
+        end = half + rules.MET1_ENCLOSE_MCON_END
+        self.add("met1", (x - end, y - side, x + end, y + side), net)
+
+    def wire(self, x0, y0, x1, y1, net):
+        """A minimum-width met1 wire between two track points."""
+        half = rules.MET1_WIDTH // 2
+        self.add("met1", (min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half), net)
 
     def li(self, box, net):
         self.add("li1", box, net)

@@ -1,6 +1,6 @@
 from agcell7 import rules
 from agcell7 import template as t
-from agcell7.layout import Cell
+from agcell7.layout import Cell, across, column
 
 WN = 430
 WP = 630
@@ -127,25 +127,6 @@ def pad_li(cell, box, net):
         cell.label("li1", box, net)
 
 
-def column(x, low, high):
-    return (x - 85, low, x + 85, high)
-
-
-def across(x, low, high):
-    end = rules.LI_ENCLOSE_LICON_END
-    return (x - 85 - end, low, x + 85 + end, high)
-
-
-def gate_contact(cell, centre, gate_x, net):
-    x, y = centre
-    half = rules.LICON_SIZE // 2
-    side = half + rules.POLY_ENCLOSE_LICON
-    end = half + rules.POLY_ENCLOSE_LICON_END
-    gate_half = rules.POLY_WIDTH // 2
-    cell.gate_contact(x, y, net, pad=(
-        min(x - side, gate_x - gate_half), y - end, max(x + side, gate_x + gate_half), y + end))
-
-
 def build():
     cell = Cell("agcell7__fa_28t_1", sites=18, inputs=("A", "B", "CIN"), outputs=("COUT", "SUM"))
     if t.PDIFF_TOP - WP < HIGH_CONTACT_Y + rules.LICON_SIZE // 2 + rules.POLY_LICON_TO_PDIFF:
@@ -207,7 +188,7 @@ def build():
                                 (CONTACT_B_SUM_SERIES, GATE_B_SUM_SERIES_X, "B"),
                                 (CONTACT_A_SUM_SERIES, GATE_A_SUM_SERIES_X, "A"),
                                 (CONTACT_SUM_BAR, GATE_SUM_X, "sum_bar")):
-        gate_contact(cell, centre, gate_x, net)
+        cell.gate_contact_to(centre, gate_x, net)
 
     # CONTACT COVERS
     for centre, net in ((CONTACT_B_BAR, "B"), (CONTACT_A_BAR, "A"), (CONTACT_CIN_SUM, "CIN"),
@@ -233,8 +214,7 @@ def build():
             cell.add("met1", box, net)
     for net, points in MCON.items():
         for x, y in points:
-            cell.mcon(x, y, net)
-            cell.add("met1", (x - 145, y - 115, x + 145, y + 115), net)
+            cell.via(x, y, net)
 
     # PIN CROSSINGS
     for net, box in PIN_BOXES.items():

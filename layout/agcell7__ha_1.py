@@ -1,6 +1,6 @@
 from agcell7 import rules
 from agcell7 import template as t
-from agcell7.layout import Cell
+from agcell7.layout import Cell, across, column
 
 WN = 430
 WP = 630
@@ -67,39 +67,6 @@ TRACK_5 = 1530
 TRACK_6 = 1870
 
 
-def column(x, low, high):
-    return (x - 85, low, x + 85, high)
-
-
-def across(x, low, high):
-    """li1 over a contact with the li.5 margin on both sides of the column."""
-    end = rules.LI_ENCLOSE_LICON_END
-    return (x - 85 - end, low, x + 85 + end, high)
-
-
-def gate_contact(cell, centre, gate_x, net):
-    """A polycont with its pad reaching across to the gate it drives."""
-    x, y = centre
-    half = rules.LICON_SIZE // 2
-    side = half + rules.POLY_ENCLOSE_LICON
-    end = half + rules.POLY_ENCLOSE_LICON_END
-    gate_half = rules.POLY_WIDTH // 2
-    cell.gate_contact(x, y, net, pad=(
-        min(x - side, gate_x - gate_half), y - end, max(x + side, gate_x + gate_half), y + end))
-
-
-def via(cell, x, y, net):
-    """An mcon with its met1 cover, long along the track."""
-    cell.mcon(x, y, net)
-    cell.add("met1", (x - 145, y - 115, x + 145, y + 115), net)
-
-
-def wire(cell, x0, y0, x1, y1, net):
-    """A minimum-width met1 wire between two track points."""
-    half = rules.MET1_WIDTH // 2
-    cell.add("met1", (min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half), net)
-
-
 def build():
     cell = Cell("agcell7__ha_1", sites=10, inputs=("A", "B"), outputs=("COUT", "SUM"))
     if t.PDIFF_TOP - WP < HIGH_CONTACT_Y + rules.LICON_SIZE // 2 + rules.POLY_LICON_TO_PDIFF:
@@ -139,32 +106,32 @@ def build():
     cell.pin((COUT_X - 85, SIGNAL_N[0] - end, 4455, OUT_P[1] + end), "COUT")
 
     # XNOR
-    gate_contact(cell, CONTACT_XNOR, GATE_XNOR_X, "xnor")
+    cell.gate_contact_to(CONTACT_XNOR, GATE_XNOR_X, "xnor")
     x = CONTACT_XNOR[0]
     cell.li(column(x, LI_RUN_LOW[0], LI_PAD[1]), "xnor")
     cell.contacts("ndiffc", XNOR_N_X, *SIGNAL_N, "xnor")
     cell.li(column(XNOR_N_X, SIGNAL_N[0] - end, LI_RUN_LOW[1]), "xnor")
     cell.contacts("pdiffc", XS_LEFT_X, *SIGNAL_P, "xnor")
     cell.li(column(XS_LEFT_X, P_BOTTOM, P_TOP), "xnor")
-    via(cell, x, TRACK_4, "xnor")
-    via(cell, XNOR_N_X, TRACK_3, "xnor")
-    via(cell, XS_LEFT_X, TRACK_6, "xnor")
-    wire(cell, x, TRACK_3, x, TRACK_5, "xnor")
-    wire(cell, x, TRACK_3, XNOR_N_X, TRACK_3, "xnor")
-    wire(cell, x, TRACK_5, SUPPLY_LEFT_X, TRACK_5, "xnor")
-    wire(cell, SUPPLY_LEFT_X, TRACK_5, SUPPLY_LEFT_X, TRACK_6, "xnor")
-    wire(cell, SUPPLY_LEFT_X, TRACK_6, XS_LEFT_X, TRACK_6, "xnor")
+    cell.via(x, TRACK_4, "xnor")
+    cell.via(XNOR_N_X, TRACK_3, "xnor")
+    cell.via(XS_LEFT_X, TRACK_6, "xnor")
+    cell.wire(x, TRACK_3, x, TRACK_5, "xnor")
+    cell.wire(x, TRACK_3, XNOR_N_X, TRACK_3, "xnor")
+    cell.wire(x, TRACK_5, SUPPLY_LEFT_X, TRACK_5, "xnor")
+    cell.wire(SUPPLY_LEFT_X, TRACK_5, SUPPLY_LEFT_X, TRACK_6, "xnor")
+    cell.wire(SUPPLY_LEFT_X, TRACK_6, XS_LEFT_X, TRACK_6, "xnor")
 
     # XS
     for x in (XS_LEFT_X, XS_RIGHT_X):
         cell.contacts("ndiffc", x, *SIGNAL_N, "xs")
         cell.li(column(x, SIGNAL_N[0] - end, N_TOP), "xs")
-        via(cell, x, TRACK_2, "xs")
-    wire(cell, XS_LEFT_X, TRACK_2, XS_RIGHT_X, TRACK_2, "xs")
+        cell.via(x, TRACK_2, "xs")
+    cell.wire(XS_LEFT_X, TRACK_2, XS_RIGHT_X, TRACK_2, "xs")
 
     # NAND
-    gate_contact(cell, CONTACT_NAND_LEFT, GATE_NAND_LEFT_X, "nand")
-    gate_contact(cell, CONTACT_NAND_RIGHT, GATE_NAND_RIGHT_X, "nand")
+    cell.gate_contact_to(CONTACT_NAND_LEFT, GATE_NAND_LEFT_X, "nand")
+    cell.gate_contact_to(CONTACT_NAND_RIGHT, GATE_NAND_RIGHT_X, "nand")
     left, right = CONTACT_NAND_LEFT[0], CONTACT_NAND_RIGHT[0]
     cell.li(column(left, LI_RUN_LOW[0], LI_PAD[1]), "nand")
     cell.li(column(right, LI_RUN_LOW[0], LI_PAD[1]), "nand")
@@ -172,23 +139,23 @@ def build():
     cell.li(column(NAND_N_X, SIGNAL_N[0] - end, N_TOP), "nand")
     cell.contacts("pdiffc", NAND_P_X, *SIGNAL_P, "nand")
     cell.li(column(NAND_P_X, P_BOTTOM, P_TOP), "nand")
-    via(cell, left, TRACK_4, "nand")
-    via(cell, right, TRACK_4, "nand")
-    via(cell, NAND_N_X, TRACK_2, "nand")
-    via(cell, NAND_P_X, TRACK_6, "nand")
-    wire(cell, left, TRACK_4, XS_LEFT_X, TRACK_4, "nand")
-    wire(cell, XS_LEFT_X, TRACK_4, XS_LEFT_X, TRACK_5, "nand")
-    wire(cell, XS_LEFT_X, TRACK_5, right, TRACK_5, "nand")
-    wire(cell, right, TRACK_5, right, TRACK_4, "nand")
+    cell.via(left, TRACK_4, "nand")
+    cell.via(right, TRACK_4, "nand")
+    cell.via(NAND_N_X, TRACK_2, "nand")
+    cell.via(NAND_P_X, TRACK_6, "nand")
+    cell.wire(left, TRACK_4, XS_LEFT_X, TRACK_4, "nand")
+    cell.wire(XS_LEFT_X, TRACK_4, XS_LEFT_X, TRACK_5, "nand")
+    cell.wire(XS_LEFT_X, TRACK_5, right, TRACK_5, "nand")
+    cell.wire(right, TRACK_5, right, TRACK_4, "nand")
     # The n drain rises at XS_RIGHT_X, clear of the landing over A's right pad.
-    wire(cell, NAND_N_X, TRACK_2, NAND_N_X, TRACK_3, "nand")
-    wire(cell, XS_RIGHT_X, TRACK_3, NAND_N_X, TRACK_3, "nand")
-    wire(cell, XS_RIGHT_X, TRACK_3, XS_RIGHT_X, TRACK_5, "nand")
-    wire(cell, NAND_P_X, TRACK_6, NAND_P_X, TRACK_5, "nand")
+    cell.wire(NAND_N_X, TRACK_2, NAND_N_X, TRACK_3, "nand")
+    cell.wire(XS_RIGHT_X, TRACK_3, NAND_N_X, TRACK_3, "nand")
+    cell.wire(XS_RIGHT_X, TRACK_3, XS_RIGHT_X, TRACK_5, "nand")
+    cell.wire(NAND_P_X, TRACK_6, NAND_P_X, TRACK_5, "nand")
 
     # INPUT A
-    gate_contact(cell, CONTACT_A_LEFT, GATE_A_LEFT_X, "A")
-    gate_contact(cell, CONTACT_A_RIGHT, GATE_A_RIGHT_X, "A")
+    cell.gate_contact_to(CONTACT_A_LEFT, GATE_A_LEFT_X, "A")
+    cell.gate_contact_to(CONTACT_A_RIGHT, GATE_A_RIGHT_X, "A")
     a_left, a_right = CONTACT_A_LEFT[0], CONTACT_A_RIGHT[0]
     for box in (across(a_left, *LI_PAD), column(a_left, LI_PAD[1], LI_RUN_HIGH[0]),
                 (a_left - 85, LI_RUN_HIGH[0], a_right + 85, LI_RUN_HIGH[1]),
@@ -198,8 +165,8 @@ def build():
     cell.pin(across(a_right, *LI_PAD), "A")
 
     # INPUT B
-    gate_contact(cell, CONTACT_B_LEFT, GATE_B_LEFT_X, "B")
-    gate_contact(cell, CONTACT_B_RIGHT, GATE_B_RIGHT_X, "B")
+    cell.gate_contact_to(CONTACT_B_LEFT, GATE_B_LEFT_X, "B")
+    cell.gate_contact_to(CONTACT_B_RIGHT, GATE_B_RIGHT_X, "B")
     b_left, b_right = CONTACT_B_LEFT[0], CONTACT_B_RIGHT[0]
     for box in ((b_left - 165, LI_PAD[0], XS_RIGHT_X + 85, LI_PAD[1]),
                 column(XS_RIGHT_X, LI_RUN_LOW[1], LI_PAD[0]),

@@ -1,5 +1,5 @@
 from agcell7 import template as t
-from agcell7.layout import Cell
+from agcell7.layout import Cell, column
 
 WN = 430
 WP = 430
@@ -20,10 +20,6 @@ P_CONTACT = (1845, 2015)
 # Each pad is pushed away from the other gate so that it keeps poly.2 from it.
 PAD_HI_X = 410
 PAD_LO_X = 950
-
-
-def column(x, low, high):
-    return (x - 85, low, x + 85, high)
 
 
 def build():
