@@ -424,6 +424,10 @@ Run counts and stage times
      - 294
      - 4
      - 77.9
+   * - fa_28t_1
+     - 887, with 54 screening
+     - 8
+     - 269.0
    * - tie_1
      - none
      - 1
@@ -433,7 +437,8 @@ tie_1's time is from ``python3 -m agcell7.characterise --workers 2
 agcell7__tie_1`` on the working tree of commit 933c066, and is nearly all
 the loading of the models.
 
-ha_1's time is from ``python3 -m agcell7.characterise --workers 2
+fa_28t_1's time is from the characterise stage of the CI run of commit
+2ee960a (doc/ci.rst). ha_1's time is from ``python3 -m agcell7.characterise --workers 2
 agcell7__ha_1`` on commit b18635c, the 10-site layout, while two step
 checks ran beside it on the same 8 cores. Its Liberty matched the
 committed one byte for byte.
@@ -449,7 +454,7 @@ agcell7.characterise --workers 1 --corner ss_100C_1v60 agcell7__fa_28t_1``
 took 439.9 s on the working tree of commit 9378542 with the falling edges
 run alone. 337 runs ran again, in longer windows or on their falling edge
 alone. Its four corners take the characterise stage past the 10 minutes
-planned. doc/ci.rst gives the stage's time in CI.
+planned, to 879 s in the CI run of commit 2ee960a (doc/ci.rst).
 
 Tests
 -----

@@ -11,7 +11,7 @@ Stage times
 -----------
 
 The figures below come from one run of ``.ci/run`` in a clean clone of
-commit 3ff2961 on 2026-12-20, started with HOME unset, on an 8-core machine
+commit 2ee960a on 2026-12-20, started with HOME unset, on an 8-core machine
 with ``WORKERS=2``. The plan budgets 60 minutes on 2 cores and plans for 45,
 of which 10 go to characterisation.
 
@@ -23,47 +23,50 @@ of which 10 go to characterisation.
      - Wall time
      - Runs
    * - install
-     - 5 s
+     - 3 s
      - apt-get and pip, all packages already present
    * - views
      - 5 s
-     - 10 xschem runs, 10 layouts, 10 Magic GDS runs, 10 marker checks,
-       11 LEF
+     - 11 xschem runs, 11 layouts, 11 Magic GDS runs, 11 marker checks,
+       12 LEF
    * - ties
-     - 0 s
+     - 1 s
      - 1 Magic extraction and 1 ngspice run of the tap
    * - access
-     - 1 s
-     - 10 cell LEF files (9 simple cells, 1 adder), 13 signal pins each with
-       a free crossing, tracks 2, 4 and 6 free in every simple cell
+     - 0 s
+     - 11 cell LEF files (9 simple cells, 2 adders), 18 signal pins each
+       with a free crossing, tracks 2, 4 and 6 free in every simple cell
    * - extract
      - 2 s
-     - ``signoff extract`` of inv_1, and2_1, buf_2, ha_1 and tie_1, and of
-       the kit's inv_1, inv_2, ha_1 and fa_1
+     - ``signoff extract`` of inv_1, and2_1, buf_2, ha_1, fa_28t_1 and
+       tie_1, and of the kit's inv_1, inv_2, ha_1 and fa_1
    * - characterise
-     - 239 s
-     - 20 ngspice processes, 2016 transients and 52 leakage operating
-       points, on 2 workers, no run grown past its first window
+     - 879 s
+     - 24 ngspice jobs, 6343 transients, on 2 workers. fa_28t_1 took 269,
+       444, 393 and 190 s of them at tt_025C_1v80, ss_100C_1v60,
+       ss_n40C_1v60 and ff_n40C_1v95, with 21, 337, 415 and 0 runs run
+       again.
    * - models
      - 1 s
-     - 4 Liberty files, 10 Verilog models and the library file
+     - 4 Liberty files, 11 Verilog models and the library file
    * - compare
-     - 29 s
-     - ``signoff extract`` of the pair and its fixture, then a transient
-       and a leakage run a corner of ha_1 and the kit's ha_1
+     - 56 s
+     - ``signoff extract`` of the pairs and their fixture, then a transient
+       and a leakage run a corner of ha_1, fa_28t_1 and the kit's ha_1 and
+       fa_1
    * - pytest
-     - 148 s
-     - 412 tests passed
+     - 157 s
+     - 421 tests passed
    * - signoff
-     - 65 s
+     - 154 s
      - ``signoff run signoff/agcell7.toml`` whole, ending SIGNOFF OPEN
    * - total
-     - 502 s
+     - 1266 s
      -
 
-The characterise stage ran 312 s in the run of commit 14c9587 and 196 s in
-that of commit cf18302, with the same transients, so we read its spread as
-the machine's load rather than the code's.
+The characterise stage is over the 10 minutes planned, and fa_28t_1 takes
+most of it. The whole run stays within the 60 minutes of the budget, with
+the two other full adders and the compressor still to come.
 
 In the clean clone the lock check reads "not applicable", because no
 ../shared/lock lies beside the clone. In the working copy beside the shared
@@ -72,12 +75,13 @@ folder it passes.
 signoff's own run time
 ----------------------
 
-Within its 65 s stage, signoff ran its checks side by side. The slowest,
-from the seconds of each check in build/signoff/agcell7/report.json of the
-same run, were faults (44.6 s, ten planted faults), spec (17.6 s, four
-corners of five benches), arcs (14.3 s), logic (13.9 s) and abutment
-(10.2 s). The plan had left 22 minutes for signoff; with ten cells it needs
-little more than one.
+In the run of commit 3ff2961, within its 65 s stage, signoff ran its
+checks side by side. The slowest, from the seconds of each check in
+build/signoff/agcell7/report.json of that run, were faults (44.6 s, ten
+planted faults), spec (17.6 s, four corners of five benches), arcs
+(14.3 s), logic (13.9 s) and abutment (10.2 s). In the run of commit
+2ee960a, with eleven cells, the stage took 154 s, faults 124 s of it. The
+plan had left 22 minutes for signoff.
 
 Abutment junctions
 ------------------
