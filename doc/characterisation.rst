@@ -355,6 +355,14 @@ commit b18635c committed, with 2 workers a corner. The library runs took
      - ff_n40C_1v95
      - B to SUM rise_transition
      - 0.430
+   * - fa_28t_1
+     - tt_025C_1v80
+     - B to SUM rise_transition
+     - 0.275
+   * - fa_28t_1
+     - ff_n40C_1v95
+     - B to SUM rise_transition
+     - 0.379
    * - fa_28t_1, schematic netlist
      - tt_025C_1v80
      - B to SUM rise_transition
@@ -364,10 +372,15 @@ commit b18635c committed, with 2 workers a corner. The library runs took
      - B to SUM rise_transition
      - 0.661
 
-fa_28t_1 has no layout yet, so its check ran on the schematic netlist with
-``--extracted "netlist/{cell}.spice"``, on commit 6f361fd with the cell's
-function added to agcell7/library.py in the working tree. Its library runs
-took 154 s and 156 s on one worker, its references 3400 s and 3349 s.
+fa_28t_1's first two rows come from the 18-site cell, extracted from the
+working tree of commit b8c5ca4 holding the layout that commit 9378542
+committed, with the characteriser from before lone falling edges, which
+neither corner needed. With 2 workers a corner, the library runs took
+296 s and 249 s and the references 4023 s and 3726 s. The schematic rows
+are from before the cell was drawn, with ``--extracted
+"netlist/{cell}.spice"``, on commit 6f361fd with the cell's function added
+to agcell7/library.py in the working tree. Those library runs took 154 s
+and 156 s on one worker, the references 3400 s and 3349 s.
 
 In the runs of commit 886938e on the 11-site cell, the worst entries of
 ha_1 lay at the 1.5 ns slew and the two smallest loads. There the step is

@@ -478,9 +478,10 @@ pfets after the rising edge and leaks, but we have not probed the node.
 Such an edge now runs once more from the DC operating point of its
 starting state (doc/characterisation.rst).
 
-Not done yet
-------------
+Step check
+----------
 
-- The step check on the extracted cell, at tt_025C_1v80 and
-  ff_n40C_1v95, has not finished. Its run on the schematic netlist is in
-  doc/characterisation.rst.
+``python3 -m agcell7.characterise --step-check`` on the extracted cell put
+its worst table at 0.275 of signoff's tolerance at tt_025C_1v80 and 0.379
+at ff_n40C_1v95, both in B to SUM rise_transition. doc/characterisation.rst
+names the run.
