@@ -14,7 +14,6 @@ CARRY_LEFT_X = 1280  # carry_shared
 GATE_CIN_CARRY_X = 1530
 COUT_BAR_X = 1780
 GATE_A_SERIES_X = 2030
-CARRY_SERIES_X = 2330  # the uncontacted carry_series on both sides
 GATE_B_SERIES_X = 2540
 CARRY_VGND_X = 2770
 GATE_B_CARRY_X = 3000
@@ -117,7 +116,6 @@ PIN_BOXES = {
 
 LI_RUN_LOW = (765, 935)
 LI_PAD = (1105, 1275)
-LI_RUN_HIGH = (1445, 1615)
 INPUTS = ("A", "B", "CIN")
 
 
