@@ -469,10 +469,13 @@ matched 28 devices and 9 ports, DRC found no violation in Magic or
 KLayout, and ``python3 -m agcell7.access`` found the free crossings of the
 pin table.
 
-At ss_100C_1v60 the characteriser runs some falling edges alone. In the
+At ss_100C_1v60 the characteriser runs some falling edges alone. In
+``python3 -m agcell7.characterise --workers 2 agcell7__fa_28t_1`` on the
+working tree of commit b8c5ca4 with the cell added, before that rule, the
 screening run of A falling to COUT with B high and CIN low, after A's
-rising edge, the delay read 255.8, 276.5, 281.0, 283.8, 286.2 and 288.3 ps
-as the window doubled from 0.35 to 11.3 ns, so no two windows agreed. We
+rising edge, read 255.8, 276.5, 281.0, 283.8, 286.2 and 288.3 ps as the
+window doubled from 0.35 to 11.3 ns (from the logs of its windows), so no
+two windows agreed and the run failed. We
 take the cause to be sum_series2_p, which floats between the off B and A
 pfets after the rising edge and leaks, but we have not probed the node.
 Such an edge now runs once more from the DC operating point of its
