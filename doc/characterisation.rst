@@ -150,7 +150,10 @@ Capacitance, energy and leakage
   ``fall_capacitance`` from the falling one; ``capacitance`` is their mean.
 - Internal energy is the charge drawn from VPWR over each window times
   VDD, less the leakage of the state after the edge over the window, less
-  the load's C VDD^2 where the output rises. The tables are in pJ.
+  the load's C VDD^2 where the output rises. The tables are in pJ. In
+  ha_1 and fa_28t_1 each output's table holds the whole cell's energy of
+  the edge in one side state, so a power tool that adds the outputs that
+  switch over-states their internal energy.
 - An input edge that moves no output, such as and2_1's A with B low, has
   its own internal energy on the input pin, with that side state as its
   ``when``, in a table over the input slew at the least load. It is the
@@ -249,8 +252,12 @@ four corners.
        and the rise plus fall energy of each output arc and of each input
        edge that moves no output, against fresh ngspice runs
 
-The whole-path bench met the row whole_path at every corner. Delays are in
-ps, from the source's 50% crossing to buf_2's output.
+The whole-path bench met the row whole_path at every corner for its one
+path at its two source slews. At the 1.5 ns source slew, and on paths
+through fa_28t_1 in its faster side state, whose tables hold the slower
+one, the Liberty sum is slower than the row allows, so the cells built so
+far fail whole_path there. Delays are in ps, from the source's 50% crossing
+to buf_2's output.
 
 .. list-table::
    :header-rows: 1
